@@ -1,0 +1,82 @@
+# LDO hard macro, IHP SG13G2
+
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS := ldo_bgea ldo_buffer ldo_pass ldo_divider ldo_startup ldo_enable
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/ldo.toml
+SIM := signoff sim $(CONFIG)
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all netlists generated steptable main check test signoff pending records clean \
+	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep
+
+all: netlists steptable main
+
+# Netlists
+# xschem needs $HOME/.xschem, and undo in memory for parallel runs
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
+	@test -s $@
+
+# Schematics typed out by script, rebuilt here and compared with the committed ones by signoff
+generated: build/gen/ldo_divider.sch build/gen/ldo_buffer.sch
+
+build/gen/ldo_divider.sch: xschem/make_divider.py
+	@mkdir -p build/gen
+	$(PYTHON) xschem/make_divider.py --output $@
+
+build/gen/ldo_buffer.sch: xschem/place_buffer.py
+	@mkdir -p build/gen
+	$(PYTHON) xschem/place_buffer.py $@
+
+# Trim step table, rebuilt here and compared with the committed one by signoff
+steptable: build/trim/step_table.csv
+
+build/trim/step_table.csv: build/xschem/ldo_divider.spice ldo_trim/steps.py
+	$(PYTHON) -m ldo_trim.steps $< $@
+
+ldo_trim/step_table.csv: build/trim/step_table.csv
+	cp $< $@
+
+# Main job: the typical-corner regulation and quiescent current
+main: netlists steptable
+	$(SIM) regulation --corner tt
+	$(SIM) iq --corner tt
+
+# Test command of CI
+check: netlists steptable test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists steptable generated
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# Recorded runs, outside CI; each writes a small table under records/
+records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep
+
+record-bgea-temp: netlists
+	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
+
+record-bgea-ac: netlists
+	$(PYTHON) tools/record.py records/bgea_ac.txt $(foreach c,$(CORNERS),"$(SIM) bgea_ac --corner $(c)")
+
+record-load-sweep: netlists
+	$(PYTHON) tools/record.py records/load_sweep.txt $(foreach c,$(CORNERS),"$(SIM) load_sweep --corner $(c)")
+
+record-pm-sweep: netlists
+	$(PYTHON) tools/record.py records/pm_sweep.txt \
+	  "$(SIM) loop --corner ss_cold --at iload=1e-5,1.26e-5,1.58e-5,2e-5,2.51e-5,3.16e-5,3.98e-5,5.01e-5,6.31e-5,7.94e-5,1e-4,1.26e-4,1.58e-4,2e-4,2.51e-4,3.16e-4,3.98e-4,5.01e-4,6.31e-4,7.94e-4,1e-3,1.26e-3,1.58e-3,2e-3,2.51e-3,3.16e-3,3.98e-3,5.01e-3,6.31e-3,7.94e-3,1e-2,1.26e-2,1.58e-2,2e-2 --at esr=0.01,0.1"
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+LDO EN steps at 3.3 V, from VOUT of 0 and of 1.8 V
+.include "../spice/ldo.spice"
+.include "board.spice"
+
+* Two macros in one run: a cold one enabled at 20 us, and a running one disabled for 200 us
+Vsup vsup 0 dc 3.3
+xcold_board vsup vin_cold vout_cold board esr=0.05
+xwarm_board vsup vin_warm vout_warm board esr=0.05
+Ven_cold en_cold 0 dc 3.3 pwl(0 0 20u 0 21u 3.3)
+Ven_warm en_warm 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 0 220u 0 221u 3.3)
+xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
+xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
+
+.control
+tran 20n 500u
+meas tran cold_peak_v max v(vout_cold)
+meas tran warm_peak_v max v(vout_warm) from=200u to=500u
+echo "vout_peak_v = $&cold_peak_v"
+echo "vout_peak_v = $&warm_peak_v"
+.endc
+.end

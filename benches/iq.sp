@@ -1,0 +1,18 @@
+LDO no-load quiescent current
+.include "../spice/ldo.spice"
+.include "board.spice"
+.param esr=0.05
+
+Vsup vsup 0 {vdd}
+xboard vsup vin vout board esr={esr}
+xdut vin vout 0 vin vin 0 0 0 0 ldo
+
+* From the operating point, so the self-biased core starts where it settles
+.control
+tran 1u 200u
+meas tran iq_a avg i(vsup) from=100u to=200u
+let iq_ua = -1e6*iq_a
+meas tran vout_v avg v(vout) from=100u to=200u
+print iq_ua
+.endc
+.end

@@ -1,0 +1,22 @@
+LDO load step 0.1 to 20 mA and back, 1 us edges
+.include "../spice/ldo.spice"
+.include "board.spice"
+.param esr=0.05
+
+Vsup vsup 0 {vdd}
+xboard vsup vin vout board esr={esr}
+xdut vin vout 0 vin vin 0 0 0 0 ldo
+Iload vout 0 dc 0.1m pwl(0 0.1m 20u 0.1m 21u 20m 120u 20m 121u 0.1m)
+
+* Both figures are taken from the level before each edge, so they include the static load regulation
+.control
+tran 20n 260u
+meas tran light_v avg v(vout) from=10u to=20u
+meas tran heavy_v avg v(vout) from=110u to=120u
+meas tran low_v min v(vout) from=20u to=120u
+meas tran high_v max v(vout) from=120u to=260u
+let undershoot_mv = 1000*(light_v - low_v)
+let overshoot_mv = 1000*(high_v - heavy_v)
+print undershoot_mv overshoot_mv
+.endc
+.end

@@ -1,0 +1,25 @@
+LDO loop gain by a break between VOUT and VSNS
+.include "../spice/ldo.spice"
+.include "board.spice"
+.param iload=1m esr=0.05
+
+Vsup vsup 0 {vdd}
+xboard vsup vin vout board esr={esr}
+xdut vin vout vsns 0 vin vin 0 0 0 0 ldo_loop
+Iload vout 0 {iload}
+
+* VSNS sees only the divider and Cc, so a series source breaks the loop cleanly
+Vbreak vsns vout dc 0 ac 1
+
+.control
+ac dec 40 1 100meg
+let loop_gain = -v(vout)/v(vsns)
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=crossover_hz
+meas ac dc_gain_db find loop_db at=1
+let pm_deg = 180 + phase_deg
+print pm_deg
+.endc
+.end

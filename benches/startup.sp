@@ -1,0 +1,24 @@
+LDO start-up, VIN ramped from 0 in 100 us
+.include "../spice/ldo.spice"
+.include "board.spice"
+.param iload=0 vramp=2.5 esr=0.05
+
+Vsup vsup 0 dc {vramp} pwl(0 0 100u {vramp})
+xboard vsup vin vout board esr={esr}
+xdut vin vout 0 vin vin 0 0 0 0 ldo
+* A resistor, so that the load does not pull VOUT below ground before the regulator runs
+Rload vout 0 {1.8/max(iload, 1e-9)}
+
+* The reference is the operating point of this deck at the final VIN and load
+.control
+op
+let settled = v(vout)
+set settled_v = "$&settled"
+tran 50n 1m
+meas tran vout_peak_v max v(vout)
+let deviation = abs(v(vout) - $settled_v)
+meas tran deviation_v max deviation from=300u to=1m
+let settle_pct = 100*deviation_v/$settled_v
+print settle_pct vout_peak_v
+.endc
+.end

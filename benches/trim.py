@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Trim benches on transistors: one ngspice session a sample, so the mismatch drawn at load holds
+from the mid-code reading to the trimmed output.
+
+    python3 benches/trim.py trim       trimmed output at 27 C, 2.5 V, 1 mA
+    python3 benches/trim.py corners    one trim at 27 C, 2.5 V, then temperature, supply and load
+"""
+
+import ctypes
+import os
+import re
+import sys
+from ctypes import CFUNCTYPE, c_bool, c_char_p, c_int, c_void_p
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ldo_trim import MID_CODE, TARGET_V, StepTable, TrimError, choose_code  # noqa: E402
+
+STEP_TABLE = ROOT / "ldo_trim" / "step_table.csv"
+TRIM_CONDITION = {"temp": 27, "vin": 2.5, "iload": 1e-3}
+TEMPERATURES = (-40, 27, 85)
+SUPPLIES = (2.5, 3.3)
+LOADS = (0.0, 1e-3, 20e-3)
+
+# ngspice lines that void a run
+FAILURE = re.compile(r"(?i)\berror\b|aborted|singular matrix|timestep too small|no convergence|not found")
+
+FIXTURE = """* trim fixture
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ldo.spice"
+Vsup vsup 0 dc {vin}
+Rsup vsup vin 0.5
+xdut vin vout 0 vin trim4 trim3 trim2 trim1 trim0 ldo
+{straps}
+Cout vout nesr 1u
+Resr nesr 0 0.05
+Iload vout 0 dc {iload}
+.end
+"""
+
+# TRIM pins strapped to VIN or GND, so they follow VIN when it is stepped
+STRAP_ON, STRAP_OFF = 1.0, 1e12
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Ngspice:
+    """One shared-library ngspice session."""
+
+    def __init__(self, log_path):
+        self.library = ctypes.CDLL("libngspice.so")
+        self.lines, self.log = [], open(log_path, "w")
+        self.exited = False
+
+        @CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+        def send_char(text, ident, user):
+            line = text.decode(errors="replace")
+            self.lines.append(line)
+            self.log.write(line + "\n")
+            return 0
+
+        @CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+        def send_stat(text, ident, user):
+            return 0
+
+        @CFUNCTYPE(c_int, c_int, c_bool, c_bool, c_int, c_void_p)
+        def controlled_exit(status, unload, quit, ident, user):
+            self.exited = True
+            return 0
+
+        self.callbacks = (send_char, send_stat, controlled_exit)
+        self.library.ngSpice_Init(send_char, send_stat, controlled_exit, None, None, None, None)
+
+    def command(self, text):
+        self.lines.clear()
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        failed = [line for line in self.lines if FAILURE.search(line)]
+        if status or self.exited or failed:
+            raise SimulationError(f"ngspice '{text}' failed: {failed[:2] or status}")
+        return list(self.lines)
+
+    def operating_point(self):
+        lines = self.command("op")
+        if not any("No. of Data Rows : 1" in line for line in lines):
+            raise SimulationError("the operating point gave no data")
+        if any("Transient op" in line for line in lines):
+            print("note: the operating point came from a transient")
+
+    def reading(self, vector):
+        """The printed line for one vector, as an instrument would give it."""
+        for line in self.command(f"print {vector}"):
+            text = line.removeprefix("stdout ").strip()
+            if text.lower().startswith(vector.lower()):
+                return text
+        raise SimulationError(f"ngspice printed no {vector}")
+
+
+def set_code(spice, code):
+    for bit in range(5):
+        on = code >> bit & 1
+        spice.command(f"alter rtrimhi{bit} = {STRAP_ON if on else STRAP_OFF}")
+        spice.command(f"alter rtrimlo{bit} = {STRAP_OFF if on else STRAP_ON}")
+
+
+def set_condition(spice, temp, vin, iload):
+    spice.command(f"option temp={temp}")
+    spice.command(f"alter vsup dc = {vin}")
+    spice.command(f"alter iload dc = {iload}")
+
+
+def vout(spice):
+    return float(spice.reading("v(vout)").split("=")[1])
+
+
+def open_session(folder):
+    straps = "\n".join(f"Rtrimhi{bit} vin trim{bit} {STRAP_OFF}\nRtrimlo{bit} trim{bit} 0 {STRAP_ON}" for bit in range(5))
+    deck = folder / "trim.sp"
+    deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                   root=ROOT, vin=TRIM_CONDITION["vin"], iload=TRIM_CONDITION["iload"], straps=straps))
+    spice = Ngspice(folder / "trim.log")
+    spice.command(f"source {deck}")
+    return spice
+
+
+def trim(spice, table):
+    """Read VOUT once at mid-code, apply the chosen code; returns the result."""
+    set_condition(spice, **TRIM_CONDITION)
+    set_code(spice, MID_CODE)
+    spice.operating_point()
+    result = choose_code(spice.reading("v(vout)"), table)
+    set_code(spice, result.code)
+    return result
+
+
+def main(mode):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    table = StepTable.read(STEP_TABLE)
+    spice = open_session(folder)
+    result = trim(spice, table)
+    print(f"code = {result.code}")
+    print(f"in_reach = {int(result.in_reach)}")
+    print(f"untrimmed_error_pct = {100 * (result.reading_v / TARGET_V - 1):.4f}")
+    if not result.in_reach:
+        print(f"note: the sample needs more than the trim's reach; code {result.code} applied")
+
+    if mode == "trim":
+        spice.operating_point()
+        trimmed = vout(spice)
+        print(f"vout_v = {trimmed:.6f}")
+        print(f"error_mv = {1000 * abs(trimmed - TARGET_V):.4f}")
+        return
+
+    for temp in TEMPERATURES:
+        for vin in SUPPLIES:
+            for iload in LOADS:
+                set_condition(spice, temp, vin, iload)
+                spice.operating_point()
+                value = vout(spice)
+                print(f"note: {temp} C, {vin} V, {iload * 1e3:g} mA: vout {value:.5f} V")
+                print(f"error_pct = {100 * abs(value / TARGET_V - 1):.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("trim", "corners"):
+        sys.exit(__doc__)
+    try:
+        main(sys.argv[1])
+    except (SimulationError, TrimError) as error:
+        sys.exit(f"trim bench: {error}")

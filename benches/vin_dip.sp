@@ -1,0 +1,16 @@
+LDO VIN dip from 3.3 to 1.5 V and back, 1 us edges, no load
+.include "../spice/ldo.spice"
+.include "board.spice"
+
+Vsup vsup 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 1.5 70u 1.5 71u 3.3)
+xboard vsup vin vout board esr=0.05
+xdut vin vout 0 vin vin 0 0 0 0 ldo
+
+.control
+tran 20n 300u
+meas tran vout_peak_v max v(vout)
+meas tran supply_peak_a min i(vsup)
+let supply_peak_ma = -1000*supply_peak_a
+print vout_peak_v supply_peak_ma
+.endc
+.end

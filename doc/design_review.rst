@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the kit's process
+specification and model files. Each finding below was worked through a concrete failing case, the plan
+was fixed, and a bench or run now covers it. A second review of the plan added the cases S1 to S4. The
+last column names the bench in ``signoff/ldo.toml`` (or the recorded make target) that covers the case,
+and says where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - Cc into the Q2-side cascode reaches EAOUT inverted through the mirror, a right-half-plane zero
+       near 20 to 30 kHz (no margin at 0.1 to 0.3 mA). With EAOUT on Q2 the DC loop is positive, and a
+       3.3 V ramp overshoots by 0.15 to 0.25 V.
+     - EAOUT on the Q1 collector, mirror diode on Q2, Cc into the Q1-side cascode source.
+     - ``loop`` at 0.1 and 0.3 mA at every corner; ``bgea_ac`` (phase above the zero);
+       ``startup`` at ff_hot, 3.3 V, no load.
+   * - R2
+     - blocker
+     - The NMOS follower (source near VIN, body at ground) reaches only VIN less 1.1 V, so it is off at
+       every load at tt. The PMOS branch had no signal input, and a high resistance at GATE makes the
+       1/2000 tracking sink regenerative.
+     - GATE must span about 0.5 V to within 30 mV of VIN with a follower's sign, the PMOS branch carries
+       the EA signal over the top, R_GATE stays below 1000 / gm_MP and the gate pole 3 times above the
+       crossover.
+     - ``buffer_dc``; recorded ``make record-load-sweep``; ``regulation`` and ``line`` at every corner.
+   * - R3
+     - blocker
+     - R2/R1 set for a 1.2 V base leaves +530 ppm/K with npn13G2, so after a 27 C trim VOUT is -3.4% at
+       -40 C and +3.2% at 85 C, which the divider trim cannot remove.
+     - R2 for zero temperature coefficient (2 R2/R1 near 7, VB 1.05 to 1.1 V), divider gain near 1.7.
+     - ``bgea_temp`` (recorded ``make record-bgea-temp``); ``trim_corners``.
+   * - R4
+     - blocker
+     - The kit draws a 10% area error per npn13G2 instance whatever its Nx. With 1 and 8 instances the
+       untrimmed output spreads by 2.7% (one sigma), beyond the trim.
+     - Q2 of 4 instances, Q1 of 32; trim ends at exactly -5% and +5% of 1.800 V.
+     - ``trim`` with 40 samples, printing each sample's untrimmed error and code.
+   * - R5
+     - blocker
+     - At ff_hot MP leaks 35 to 110 pA/um, so with its gate 0.15 V below VIN it passes more than the
+       1.5 uA string and VOUT climbs at no load.
+     - Gate within 30 mV of VIN at no load; MP sized for 0.15 uA or less of off current at ff_hot.
+     - ``regulation`` at ff_hot, no load; ``noload`` (string current less pass current).
+   * - R6
+     - blocker
+     - With no load, 1 uF discharges only through the string, so a start-up overshoot stays for tens of
+       milliseconds, while an error taken against the run's own end reads near zero.
+     - settle_pct against the deck's own operating point at the final VIN and load; loop cuts MP within
+       about 1 us of regulation.
+     - ``startup`` at no load, 2.5 and 3.3 V, every corner.
+   * - R7
+     - major
+     - With C_EA of 0.5 pF the margin and cascode-pole rules conflict, and at ss_cold the higher EA gain
+       gives 41 degrees at 0.1 mA; the worst load falls between the locked points.
+     - C_EA 0.2 to 0.3 pF, Cc 5.5 to 6 pF, r of 3.7 or less at ss_cold, three loads a decade.
+     - ``loop`` at 8 loads, 2 ESR, 3 corners; recorded ``make record-pm-sweep`` at ss_cold.
+   * - R8
+     - major
+     - EN rising at full VIN, or a VIN dip, kicks the core while PB is at VIN, so the sinks pull GATE
+       down and VOUT passes 1.95 V before the EA can slew.
+     - Kick released on VFB above 0.8 V and on half the Brokaw current; a sense current limit near
+       60 mA.
+     - ``en_step`` (from 0 and from 1.8 V) and ``vin_dip``.
+   * - R9
+     - minor
+     - Cc's far end is inside ldo_bgea, which ldo_core cannot reach through its ports.
+     - Cc and C_EA are placed inside ldo_bgea.
+     - The netlist of ldo_core; its LVS is not built yet (the drawn core is pending).
+   * - R10
+     - minor
+     - The CPU estimate left out the fault reruns and the analog configuration.
+     - Each fault aims at its cheapest catching row.
+     - Per-check times in ``build/signoff/ldo/report.json``.
