@@ -11,6 +11,9 @@ Ven_warm en_warm 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 0 220u 0 221u 3.3)
 xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
 xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06
+
 .control
 tran 20n 500u
 meas tran cold_peak_v max v(vout_cold)

@@ -5,11 +5,14 @@ LDO line regulation at 20 mA
 Vsup vsup 0 dc 2.5
 xboard vsup vin vout board esr=0.05
 xdut vin vout 0 vin vin 0 0 0 0 ldo
-Iload vout 0 20m
+Rload vout 0 90
+
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06
 
 .control
 dc vsup 2.5 3.3 0.4
 let dvout_mv = 1000*abs(v(vout)[2] - v(vout)[0])
-print v(vout) dvout_mv
+print dvout_mv
 .endc
 .end

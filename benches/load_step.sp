@@ -6,7 +6,11 @@ LDO load step 0.1 to 20 mA and back, 1 us edges
 Vsup vsup 0 {vdd}
 xboard vsup vin vout board esr={esr}
 xdut vin vout 0 vin vin 0 0 0 0 ldo
-Iload vout 0 dc 0.1m pwl(0 0.1m 20u 0.1m 21u 20m 120u 20m 121u 0.1m)
+Rlight vout 0 18k
+Istep vout 0 dc 0 pwl(0 0 20u 0 21u 19.9m 120u 19.9m 121u 0)
+
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06
 
 * Both figures are taken from the level before each edge, so they include the static load regulation
 .control

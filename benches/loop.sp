@@ -6,7 +6,10 @@ LDO loop gain by a break between VOUT and VSNS
 Vsup vsup 0 {vdd}
 xboard vsup vin vout board esr={esr}
 xdut vin vout vsns 0 vin vin 0 0 0 0 ldo_loop
-Iload vout 0 {iload}
+Rload vout 0 {1.8/max(iload, 1e-9)}
+
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout)=1.8 v(xdut.vfb)=1.06
 
 * VSNS sees only the divider and Cc, so a series source breaks the loop cleanly
 Vbreak vsns vout dc 0 ac 1

@@ -9,6 +9,9 @@ xdut vin vout vsns 0 vin vin 0 0 0 0 ldo_loop
 Vout vout 0 dc 1.8
 Vsense vsns 0 dc 1.836
 
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(xdut.vfb)=1.09
+
 .control
 op
 let string_ua = -1e6*i(vsense)

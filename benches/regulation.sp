@@ -7,7 +7,10 @@ Vsup vsup 0 {vdd}
 xboard vsup vin vout board esr={esr}
 * EN high, code 16 (TRIM4 high)
 xdut vin vout 0 vin vin 0 0 0 0 ldo
-Iload vout 0 {iload}
+Rload vout 0 {1.8/max(iload, 1e-9)}
+
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06
 
 .control
 op

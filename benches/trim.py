@@ -37,7 +37,9 @@ xdut vin vout 0 vin trim4 trim3 trim2 trim1 trim0 ldo
 {straps}
 Cout vout nesr 1u
 Resr nesr 0 0.05
-Iload vout 0 dc {iload}
+Rload vout 0 {load_ohm}
+* Newton needs a start near regulation
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06
 .end
 """
 
@@ -62,6 +64,7 @@ class Ngspice:
             line = text.decode(errors="replace")
             self.lines.append(line)
             self.log.write(line + "\n")
+            self.log.flush()
             return 0
 
         @CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
@@ -75,6 +78,14 @@ class Ngspice:
 
         self.callbacks = (send_char, send_stat, controlled_exit)
         self.library.ngSpice_Init(send_char, send_stat, controlled_exit, None, None, None, None)
+
+        # The shared library does not read the start-up file that signoff points to, so its lines go in here
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder or not (Path(folder) / ".spiceinit").is_file():
+            raise SimulationError("no .spiceinit in SPICE_USERINIT_DIR, so the kit's OSDI models would be missing")
+        for line in (Path(folder) / ".spiceinit").read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
 
     def command(self, text):
         self.lines.clear()
@@ -111,7 +122,12 @@ def set_code(spice, code):
 def set_condition(spice, temp, vin, iload):
     spice.command(f"option temp={temp}")
     spice.command(f"alter vsup dc = {vin}")
-    spice.command(f"alter iload dc = {iload}")
+    spice.command(f"alter rload = {load_ohm(iload)}")
+
+
+def load_ohm(iload):
+    """A resistive load, which cannot pull VOUT below ground while the operating point is searched."""
+    return TARGET_V / max(iload, 1e-9)
 
 
 def vout(spice):
@@ -122,7 +138,7 @@ def open_session(folder):
     straps = "\n".join(f"Rtrimhi{bit} vin trim{bit} {STRAP_OFF}\nRtrimlo{bit} trim{bit} 0 {STRAP_ON}" for bit in range(5))
     deck = folder / "trim.sp"
     deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                   root=ROOT, vin=TRIM_CONDITION["vin"], iload=TRIM_CONDITION["iload"], straps=straps))
+                                   root=ROOT, vin=TRIM_CONDITION["vin"], load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps))
     spice = Ngspice(folder / "trim.log")
     spice.command(f"source {deck}")
     return spice

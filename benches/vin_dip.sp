@@ -6,6 +6,9 @@ Vsup vsup 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 1.5 70u 1.5 71u 3.3)
 xboard vsup vin vout board esr=0.05
 xdut vin vout 0 vin vin 0 0 0 0 ldo
 
+* Newton needs a start near regulation; the start-up itself is judged by the startup bench
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06
+
 .control
 tran 20n 300u
 meas tran vout_peak_v max v(vout)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/place_buffer.py. Adaptive-impedance buffer. MI takes the EA's signal against VIN and sinks it from GATE through MN1 and MN2,
 while the diode MD returns it, so MP runs as a 500:1 mirror of MD and GATE sees about 1/gm.
-MN4 adds half the sense current (load tracking), and MN6 against MPC sets the current limit.} -400 -520 0 0 0.35 0.35 {}
+MN4 adds half the sense current (load tracking), and MN6 against RLIM sets the current limit.} -400 -520 0 0 0.35 0.35 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=GND}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=EAOUT}
@@ -94,49 +94,35 @@ C {lab_pin.sym} 980 150 0 0 {name=l48 lab=ENB}
 C {lab_pin.sym} 1020 180 0 1 {name=l49 lab=GND}
 C {lab_pin.sym} 1020 150 0 1 {name=l50 lab=GND}
 T {shutdown pull-down} 1060 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MPR l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -330 0 1 {name=l51 lab=VIN}
-C {lab_pin.sym} 1480 -300 0 0 {name=l52 lab=REF}
-C {lab_pin.sym} 1520 -270 0 1 {name=l53 lab=REF}
-C {lab_pin.sym} 1520 -300 0 1 {name=l54 lab=VIN}
-T {reference diode, one 1u/4u unit} 1560 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -150 0 0 {name=MPC l=4u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -180 0 1 {name=l55 lab=VIN}
-C {lab_pin.sym} 1480 -150 0 0 {name=l56 lab=REF}
-C {lab_pin.sym} 1520 -120 0 1 {name=l57 lab=LIMIT}
-C {lab_pin.sym} 1520 -150 0 1 {name=l58 lab=VIN}
-T {limit reference, 12 units: 3 uA against a tenth of the sense current,
-so the limit sits at 30 uA of ISNS (61 mA at ff_hot)} 1560 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l59 lab=REF}
-C {lab_pin.sym} 1480 0 0 0 {name=l60 lab=NB}
-C {lab_pin.sym} 1520 30 0 1 {name=l61 lab=GND}
-C {lab_pin.sym} 1520 0 0 1 {name=l62 lab=GND}
-T {static sink, the NB diode's size: 0.25 uA} 1560 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1500 -150 0 0 {name=RLIM w=1e-6 l=150e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -180 0 1 {name=l51 lab=VIN}
+C {lab_pin.sym} 1500 -120 0 1 {name=l52 lab=LIMIT}
+T {limit pull-up, rhigh 1u x 150u, about 220 kOhm: ML starts to conduct near 3 uA
+of limit copy (30 uA of ISNS). A resistor, so the limit never rests on the core's bias} 1560 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MNB l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 120 0 1 {name=l63 lab=EAOUT}
-C {lab_pin.sym} 1480 150 0 0 {name=l64 lab=NB}
-C {lab_pin.sym} 1520 180 0 1 {name=l65 lab=GND}
-C {lab_pin.sym} 1520 150 0 1 {name=l66 lab=GND}
+C {lab_pin.sym} 1520 120 0 1 {name=l53 lab=EAOUT}
+C {lab_pin.sym} 1480 150 0 0 {name=l54 lab=NB}
+C {lab_pin.sym} 1520 180 0 1 {name=l55 lab=GND}
+C {lab_pin.sym} 1520 150 0 1 {name=l56 lab=GND}
 T {EAOUT pull-down, 0.3u/8u, about 10 nA: brings EAOUT low
 while the kick lifts NB, so the buffer turns MP on} 1560 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l67 lab=GATE}
-C {lab_pin.sym} 2100 -270 0 1 {name=l68 lab=GND}
+C {lab_pin.sym} 2100 -330 0 1 {name=l57 lab=GATE}
+C {lab_pin.sym} 2100 -270 0 1 {name=l58 lab=GND}
 T {wire-load estimate, route to the pass device} 2160 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -180 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -210 0 1 {name=l69 lab=EAOUT}
-C {lab_pin.sym} 2100 -150 0 1 {name=l70 lab=GND}
+C {lab_pin.sym} 2100 -210 0 1 {name=l59 lab=EAOUT}
+C {lab_pin.sym} 2100 -150 0 1 {name=l60 lab=GND}
 T {wire-load estimate, EAOUT} 2160 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -60 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -90 0 1 {name=l71 lab=MIRROR}
-C {lab_pin.sym} 2100 -30 0 1 {name=l72 lab=GND}
+C {lab_pin.sym} 2100 -90 0 1 {name=l61 lab=MIRROR}
+C {lab_pin.sym} 2100 -30 0 1 {name=l62 lab=GND}
 T {wire-load estimate, MIRROR} 2160 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 60 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 30 0 1 {name=l73 lab=ISNS}
-C {lab_pin.sym} 2100 90 0 1 {name=l74 lab=GND}
+C {lab_pin.sym} 2100 30 0 1 {name=l63 lab=ISNS}
+C {lab_pin.sym} 2100 90 0 1 {name=l64 lab=GND}
 T {wire-load estimate, ISNS} 2160 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 180 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 150 0 1 {name=l75 lab=LIMIT}
-C {lab_pin.sym} 2100 210 0 1 {name=l76 lab=GND}
+C {lab_pin.sym} 2100 150 0 1 {name=l65 lab=LIMIT}
+C {lab_pin.sym} 2100 210 0 1 {name=l66 lab=GND}
 T {wire-load estimate, LIMIT} 2160 160 0 0 0.25 0.25 {}

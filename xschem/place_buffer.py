@@ -41,10 +41,8 @@ mos("nmos", "MN6", 1000, 0, "1u", "2u", 1, "LIMIT", "ISNS", "GND", "GND", "limit
 mos("nmos", "MES", 1000, 150, "1u", "1u", 1, "ISNS", "ENB", "GND", "GND", "shutdown pull-down")
 
 # limit reference and static sinks
-mos("pmos", "MPR", 1500, -300, "1u", "4u", 1, "REF", "REF", "VIN", "VIN", "reference diode, one 1u/4u unit")
-mos("pmos", "MPC", 1500, -150, "12u", "4u", 12, "LIMIT", "REF", "VIN", "VIN",
-    "limit reference, 12 units: 3 uA against a tenth of the sense current,\nso the limit sits at 30 uA of ISNS (61 mA at ff_hot)")
-mos("nmos", "MNR", 1500, 0, "2u", "2u", 1, "REF", "NB", "GND", "GND", "static sink, the NB diode's size: 0.25 uA")
+two("sg13g2_pr/rhigh.sym", "RLIM", 1500, -150, "w=1e-6 l=150e-6 model=rhigh body=GND spiceprefix=X b=0 m=1", "VIN", "LIMIT",
+    "limit pull-up, rhigh 1u x 150u, about 220 kOhm: ML starts to conduct near 3 uA\nof limit copy (30 uA of ISNS). A resistor, so the limit never rests on the core's bias")
 mos("nmos", "MNB", 1500, 150, "0.3u", "8u", 1, "EAOUT", "NB", "GND", "GND",
     "EAOUT pull-down, 0.3u/8u, about 10 nA: brings EAOUT low\nwhile the kick lifts NB, so the buffer turns MP on")
 
@@ -58,7 +56,7 @@ for i, (n, net, c, what) in enumerate(caps):
 out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
        "T {Typed out by xschem/place_buffer.py. Adaptive-impedance buffer. MI takes the EA's signal against VIN and sinks it from GATE through MN1 and MN2,"
        "\nwhile the diode MD returns it, so MP runs as a 500:1 mirror of MD and GATE sees about 1/gm."
-       "\nMN4 adds half the sense current (load tracking), and MN6 against MPC sets the current limit.} -400 -520 0 0 0.35 0.35 {}"]
+       "\nMN4 adds half the sense current (load tracking), and MN6 against RLIM sets the current limit.} -400 -520 0 0 0.35 0.35 {}"]
 ports = [("iopin", "VIN"), ("iopin", "GND"), ("ipin", "EAOUT"), ("opin", "GATE"), ("ipin", "ISNS"), ("ipin", "NB"), ("ipin", "ENB")]
 for i, (k, n) in enumerate(ports):
     out.append(f"C {{{k}.sym}} -400 {-400 + 20 * i} 0 0 {{name=p{i+1} lab={n}}}")
