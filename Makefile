@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Schematics typed out by script, rebuilt here and compared with the committed ones by signoff
-generated: build/gen/ldo_divider.sch build/gen/ldo_buffer.sch
+generated: build/gen/ldo_divider.sch build/gen/ldo_buffer.sch build/gen/ldo_bgea.sch
 
 build/gen/ldo_divider.sch: xschem/make_divider.py
 	@mkdir -p build/gen
@@ -35,6 +35,10 @@ build/gen/ldo_divider.sch: xschem/make_divider.py
 build/gen/ldo_buffer.sch: xschem/place_buffer.py
 	@mkdir -p build/gen
 	$(PYTHON) xschem/place_buffer.py $@
+
+build/gen/ldo_bgea.sch: xschem/make_bgea.py
+	@mkdir -p build/gen
+	$(PYTHON) xschem/make_bgea.py $@
 
 # Trim step table, rebuilt here and compared with the committed one by signoff
 steptable: build/trim/step_table.csv

@@ -66,12 +66,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l30 lab=KSRC}
 C {lab_pin.sym} 820 30 0 1 {name=l31 lab=REFX}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=GND}
 T {holds RUN down only while the kick reaches KICK} 860 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -150 0 0 {name=MSENSE l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -150 0 0 {name=MSENSE l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l33 lab=VIN}
 C {lab_pin.sym} 1180 -150 0 0 {name=l34 lab=PB}
 C {lab_pin.sym} 1220 -120 0 1 {name=l35 lab=RUN}
 C {lab_pin.sym} 1220 -150 0 1 {name=l36 lab=VIN}
-T {Brokaw sense, 2u/2u: one quarter of the PB diode, 0.25 uA at nominal} 1260 -170 0 0 0.25 0.25 {}
+T {Brokaw sense, 16u/1u in 2 fingers: one quarter of the 64u/1u PB diode, 0.25 uA at nominal} 1260 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MLEAK l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=RUN}
 C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=VFB}
