@@ -76,7 +76,7 @@ record-bgea-ac: netlists
 	$(PYTHON) tools/record.py records/bgea_ac.txt $(foreach c,$(CORNERS),"$(SIM) bgea_ac --corner $(c)")
 
 record-load-sweep: netlists
-	$(PYTHON) tools/record.py records/load_sweep.txt $(foreach c,$(CORNERS),"$(SIM) load_sweep --corner $(c)")
+	$(PYTHON) tools/record.py records/load_sweep.txt $(foreach c,$(CORNERS),"$(SIM) load_sweep --corner $(c) --at iload=0,1e-5,1e-4,1e-3,1e-2,2e-2")
 
 record-pm-sweep: netlists
 	$(PYTHON) tools/record.py records/pm_sweep.txt \

@@ -20,5 +20,19 @@ meas tran cold_peak_v max v(vout_cold)
 meas tran warm_peak_v max v(vout_warm) from=200u to=500u
 echo "vout_peak_v = $&cold_peak_v"
 echo "vout_peak_v = $&warm_peak_v"
+
+* Largest collector-emitter voltage of the Brokaw pair
+let vce_q1_cold = v(xcold.xloop.xcore.xbgea.x) - v(xcold.xloop.xcore.xbgea.e1)
+let vce_q2_cold = v(xcold.xloop.xcore.xbgea.y) - v(xcold.xloop.xcore.xbgea.ve)
+meas tran vce_q1_cold_v max vce_q1_cold
+meas tran vce_q2_cold_v max vce_q2_cold
+echo "vce_max_v = $&vce_q1_cold_v"
+echo "vce_max_v = $&vce_q2_cold_v"
+let vce_q1_warm = v(xwarm.xloop.xcore.xbgea.x) - v(xwarm.xloop.xcore.xbgea.e1)
+let vce_q2_warm = v(xwarm.xloop.xcore.xbgea.y) - v(xwarm.xloop.xcore.xbgea.ve)
+meas tran vce_q1_warm_v max vce_q1_warm
+meas tran vce_q2_warm_v max vce_q2_warm
+echo "vce_max_v = $&vce_q1_warm_v"
+echo "vce_max_v = $&vce_q2_warm_v"
 .endc
 .end

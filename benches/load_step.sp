@@ -22,5 +22,13 @@ meas tran high_v max v(vout) from=120u to=260u
 let undershoot_mv = 1000*(light_v - low_v)
 let overshoot_mv = 1000*(high_v - heavy_v)
 print undershoot_mv overshoot_mv
+
+* Largest collector-emitter voltage of the Brokaw pair
+let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
+let vce_q2 = v(xdut.xloop.xcore.xbgea.y) - v(xdut.xloop.xcore.xbgea.ve)
+meas tran vce_q1_v max vce_q1
+meas tran vce_q2_v max vce_q2
+echo "vce_max_v = $&vce_q1_v"
+echo "vce_max_v = $&vce_q2_v"
 .endc
 .end

@@ -23,5 +23,13 @@ let deviation = abs(v(vout) - $settled_v)
 meas tran deviation_v max deviation from=300u to=1m
 let settle_pct = 100*deviation_v/$settled_v
 print settle_pct vout_peak_v
+
+* Largest collector-emitter voltage of the Brokaw pair
+let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
+let vce_q2 = v(xdut.xloop.xcore.xbgea.y) - v(xdut.xloop.xcore.xbgea.ve)
+meas tran vce_q1_v max vce_q1
+meas tran vce_q2_v max vce_q2
+echo "vce_max_v = $&vce_q1_v"
+echo "vce_max_v = $&vce_q2_v"
 .endc
 .end

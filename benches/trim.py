@@ -39,9 +39,13 @@ Cout vout nesr 1u
 Resr nesr 0 0.05
 Rload vout 0 {load_ohm}
 * Newton needs a start near regulation
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 {nodesets}
 .end
 """
+
+# More start points, tried in turn where a nominal run's operating point falls back to a transient
+NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",
+            "v(xdut.xloop.pb)={pb}", "v(xdut.xloop.gate)={gate}")
 
 # TRIM pins strapped to VIN or GND, so they follow VIN when it is stepped
 STRAP_ON, STRAP_OFF = 1.0, 1e12
@@ -97,11 +101,12 @@ class Ngspice:
         return list(self.lines)
 
     def operating_point(self):
+        """A Newton solution; ngspice's transient fallback leaves the self-biased core wherever it stopped."""
         lines = self.command("op")
         if not any("No. of Data Rows : 1" in line for line in lines):
             raise SimulationError("the operating point gave no data")
         if any("Transient op" in line for line in lines):
-            print("note: the operating point came from a transient")
+            raise SimulationError("the operating point fell back to a transient")
 
     def reading(self, vector):
         """The printed line for one vector, as an instrument would give it."""
@@ -134,14 +139,29 @@ def vout(spice):
     return float(spice.reading("v(vout)").split("=")[1])
 
 
-def open_session(folder):
+def write_deck(folder, variant=0, vin=TRIM_CONDITION["vin"]):
     straps = "\n".join(f"Rtrimhi{bit} vin trim{bit} {STRAP_OFF}\nRtrimlo{bit} trim{bit} 0 {STRAP_ON}" for bit in range(5))
-    deck = folder / "trim.sp"
-    deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                   root=ROOT, vin=TRIM_CONDITION["vin"], load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps))
-    spice = Ngspice(folder / "trim.log")
-    spice.command(f"source {deck}")
-    return spice
+    nodesets = NODESETS[variant].format(eaout=vin - 0.6, pb=vin - 0.7, gate=vin - 0.4)
+    deck = folder / f"trim{variant}.sp"
+    deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                                   vin=vin, load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps, nodesets=nodesets))
+    return deck
+
+
+def solve_nominal(spice, folder, code, temp, vin, iload):
+    """VOUT at one condition of a nominal run, from a fresh circuit for each start point until Newton converges.
+    A nominal run has no mismatch to keep, so the circuit may be loaded again."""
+    for variant in range(len(NODESETS)):
+        spice.command("remcirc")
+        spice.command(f"source {write_deck(folder, variant, vin)}")
+        set_condition(spice, temp, vin, iload)
+        set_code(spice, code)
+        try:
+            spice.operating_point()
+            return vout(spice)
+        except SimulationError as error:
+            print(f"note: {temp} C, {vin} V, {iload * 1e3:g} mA, start point {variant}: {error}")
+    raise SimulationError(f"no start point converged at {temp} C, {vin} V, {iload * 1e3:g} mA")
 
 
 def trim(spice, table):
@@ -157,8 +177,13 @@ def trim(spice, table):
 def main(mode):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = StepTable.read(STEP_TABLE)
-    spice = open_session(folder)
-    result = trim(spice, table)
+    spice = Ngspice(folder / "trim.log")
+    spice.command(f"source {write_deck(folder)}")
+    if mode == "corners":
+        reading = solve_nominal(spice, folder, MID_CODE, **TRIM_CONDITION)
+        result = choose_code(f"v(vout) = {reading}", table)
+    else:
+        result = trim(spice, table)
     print(f"code = {result.code}")
     print(f"in_reach = {int(result.in_reach)}")
     print(f"untrimmed_error_pct = {100 * (result.reading_v / TARGET_V - 1):.4f}")
@@ -175,9 +200,7 @@ def main(mode):
     for temp in TEMPERATURES:
         for vin in SUPPLIES:
             for iload in LOADS:
-                set_condition(spice, temp, vin, iload)
-                spice.operating_point()
-                value = vout(spice)
+                value = solve_nominal(spice, folder, result.code, temp, vin, iload)
                 print(f"note: {temp} C, {vin} V, {iload * 1e3:g} mA: vout {value:.5f} V")
                 print(f"error_pct = {100 * abs(value / TARGET_V - 1):.4f}")
 

@@ -15,5 +15,13 @@ meas tran vout_peak_v max v(vout)
 meas tran supply_peak_a min i(vsup)
 let supply_peak_ma = -1000*supply_peak_a
 print vout_peak_v supply_peak_ma
+
+* Largest collector-emitter voltage of the Brokaw pair
+let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
+let vce_q2 = v(xdut.xloop.xcore.xbgea.y) - v(xdut.xloop.xcore.xbgea.ve)
+meas tran vce_q1_v max vce_q1
+meas tran vce_q2_v max vce_q2
+echo "vce_max_v = $&vce_q1_v"
+echo "vce_max_v = $&vce_q2_v"
 .endc
 .end

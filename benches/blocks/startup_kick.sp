@@ -16,11 +16,8 @@ xenable VENABLE 0 EN ENB ldo_enable
 Vvfb VFB_SRC 0 PWL(0 {vfb} 100u {vfb} 2.1m {vfb + vramp_fb})
 Rvfb VFB_SRC VFB 400k
 
-* PB diode of the Brokaw mirror, four units of the sense device
-XPB1 PB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1 m=1
-XPB2 PB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1 m=1
-XPB3 PB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1 m=1
-XPB4 PB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1 m=1
+* PB diode of the Brokaw mirror, the size drawn in ldo_bgea (four times the sense device)
+XPB PB PB VIN VIN sg13_hv_pmos w=64u l=1u ng=8 m=1
 Icore PB 0 PWL(0 {icore} 100u {icore} 2.1m {icore + iramp})
 
 * NB diode stand-in, 0.25 uA bias leg size

@@ -1,0 +1,22 @@
+LDO DC load sweep: EA output, gate and follower current
+.include "../../spice/ldo.spice"
+.include "../board.spice"
+.param iload=1m
+
+Vsup vsup 0 {vdd}
+xboard vsup vin vout board esr=0.05
+xdut vin vout 0 vin vin 0 0 0 0 ldo
+Rload vout 0 {1.8/max(iload, 1e-9)}
+
+* Newton needs a start near regulation
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0
+
+.control
+op
+let eaout_v = v(xdut.xloop.xcore.eaout)
+let gate_v = v(xdut.xloop.gate)
+let follower_na = 1e9*@n.xdut.xloop.xcore.xbuffer.xmf.nsg13_hv_nmos[ids]
+let vout_v = v(vout)
+print vout_v eaout_v gate_v follower_na
+.endc
+.end
