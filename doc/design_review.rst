@@ -49,7 +49,8 @@ and says where that part is not built yet.
      - blocker
      - At ff_hot MP leaks 35 to 110 pA/um, so with its gate 0.15 V below VIN it passes more than the
        1.5 uA string and VOUT climbs at no load.
-     - Gate within 30 mV of VIN at no load; MP sized for 0.15 uA or less of off current at ff_hot.
+     - MP sized for 0.15 uA or less of off current at ff_hot (2.8 nA as built). MP is a 500:1 mirror of the
+       gate diode, so the buffer bounds the no-load pass current directly (0.3 uA at VSG 0.24 V).
      - ``regulation`` at ff_hot, no load; ``noload`` (string current less pass current).
    * - R6
      - blocker
@@ -62,14 +63,16 @@ and says where that part is not built yet.
      - major
      - With C_EA of 0.5 pF the margin and cascode-pole rules conflict, and at ss_cold the higher EA gain
        gives 41 degrees at 0.1 mA; the worst load falls between the locked points.
-     - C_EA 0.2 to 0.3 pF, Cc 5.5 to 6 pF, r of 3.7 or less at ss_cold, three loads a decade.
+     - C_EA 0.2 to 0.3 pF, Cc 5.5 to 6 pF, r of 3.7 or less at ss_cold, three loads a decade. As built,
+       Cc is 4.07 pF and C_EA 0.13 pF in all, because 5.5 pF put the cascode-node pole under 1 MHz.
      - ``loop`` at 8 loads, 2 ESR, 3 corners; recorded ``make record-pm-sweep`` at ss_cold.
    * - R8
      - major
      - EN rising at full VIN, or a VIN dip, kicks the core while PB is at VIN, so the sinks pull GATE
        down and VOUT passes 1.95 V before the EA can slew.
      - Kick released on VFB above 0.8 V and on half the Brokaw current; a sense current limit near
-       60 mA.
+       60 mA. As built, VFB above 0.8 V ends the kick on its own, and MP's current is bounded by the buffer
+       at 37 to 50 mA at 2.5 V and near 78 mA at ff_hot, where the limit does not yet engage sharply.
      - ``en_step`` (from 0 and from 1.8 V) and ``vin_dip``.
    * - R9
      - minor
@@ -81,3 +84,33 @@ and says where that part is not built yet.
      - The CPU estimate left out the fault reruns and the analog configuration.
      - Each fault aims at its cheapest catching row.
      - Per-check times in ``build/signoff/ldo/report.json``.
+   * - S1
+     - blocker
+     - EN low for a while with VOUT still charged, then high: a replica fed from PB has no current, the
+       cascode gates stay low, the Brokaw cell cannot conduct, and a kick that waits for PB current drives
+       MP until VOUT passes 1.95 V.
+     - The cascode gates come from VFB through a PMOS follower fed by an EN-gated start current, so they
+       never wait for PB; VFB above 0.8 V ends the kick on its own, so a charged output is never kicked.
+     - ``en_step``, the running macro disabled for 200 us and enabled again (row en_step_peak).
+   * - S2
+     - blocker
+     - At tt and 20 mA the follower is off and GATE sees the drains of a degenerated mirror and the sinks,
+       so the 1/2000 sense loop has a gain above 1 and a right-half-plane pole near 2 MHz.
+     - The buffer works in current mode: MP is a 500:1 mirror of a PMOS diode on GATE, so GATE sees about
+       1/gm of that diode at every load, and the sense loop gain stays at 0.12 to 0.21.
+     - ``buffer_dc`` (r_gate_ohm, sense_loop_gain at each load); ``loop`` at every corner.
+   * - S3
+     - major
+     - EN rising at full VIN from VOUT of 0: Cc pushes about 0.36 uA into the Q1 collector, which the
+       cascode cannot sink, and VCE reaches 1.3 to 1.5 V before Q1 conducts.
+     - While the kick flows, a switch gated by KICK holds the Q1 collector at VFB; in shutdown X, Y and the
+       cascode gates sit at VFB. VCE is now recorded in the EN-step and VIN-dip runs too.
+     - ``en_step`` and ``vin_dip`` (rows en_step_vce, vin_dip_vce). The EN-step row is still open: Q1 reaches
+       1.25 V for about 15 ns at ss_cold, at the moment a running macro is disabled.
+   * - S4
+     - major
+     - A ground-referred buffer input holds EAOUT fixed at constant load while PB rises with VIN, so the EA
+       absorbs about 0.8 V and VOUT moves about 14 mV from 2.5 to 3.3 V.
+     - The buffer input is a PMOS with its source at VIN through degeneration, so EAOUT tracks VIN at
+       constant load (d EAOUT / d VIN of 1.03 to 1.06 at 20 mA).
+     - ``line`` at every corner (row line_regulation); ``buffer_dc``.

@@ -57,3 +57,61 @@ gmin and source stepping, and ngspice's transient fallback ended at VOUT of -8.6
 The operating-point benches now load VOUT with a resistor (1.8 V / iload), which cannot pull VOUT below
 ground, and give ``.nodeset`` values for VOUT and VFB. They converge in about 2 s. The start-up itself is
 judged by the transient benches.
+
+Cascode gates fed from PB carried the loop signal
+-------------------------------------------------
+
+The first replica stack took its current from PB, so the cascode gate line moved 0.78 V for every volt on
+VSNS and coupled the loop signal into the cascodes. That gave r = 6.3 at tt and 7.0 at ss_cold against the
+3.7 that 55 degrees of margin needs. A replica fed by an EN-gated start current fixed the signal path but
+drifted with temperature, so that Q2 reached a VCE of 1.48 V on a cold EN start. The cascode gate line is
+now VFB low-passed (4.3 MOhm of rhigh into a 2 pF NMOS capacitor) plus the gate-source drop of a PMOS
+follower fed by a 0.25 uA start current that EN enables. It cannot stay in a zero-current state after a
+shutdown, which the re-enable case of the second review asked for.
+
+Cc against the cascode-node pole
+--------------------------------
+
+At 1 uA in each cascode, Cc of 5.5 to 6 pF puts the cascode-node pole at 0.79 MHz at ss_cold (5.4 pF),
+below the 1 MHz the loop needs. Cc is 4.07 pF, and C_EA is kept at 38 fF drawn (0.13 pF in all), since r
+scales with C_EA. The block bench gives r = 2.4 at ss_cold and a cascode-node pole of 1.08 MHz there.
+
+Start-up sense sized for another PB diode
+-----------------------------------------
+
+The start-up block's copy of the Brokaw current was first sized as a quarter of a 4 x 2u/2u diode, while
+the Brokaw block's PB diode is 64u/1u in 8 fingers. The copy is now 16u/1u in 2 fingers, a true quarter,
+and the start-up block bench uses the same diode.
+
+Start-up overshoot from a saturated error amplifier
+---------------------------------------------------
+
+With the whole regulator on transistors, VOUT overshot to 2.03 V at tt with no load (12.5% settling error).
+Below regulation the Brokaw cell pulls EAOUT down to about 0.5 V while the buffer runs MP at its full
+40 mA, so VOUT rises at 40 mV/us. Once VFB passes VB, the EA slews EAOUT back up by 1.6 V on a difference
+current of a fraction of a microampere, which took about 8 us, and VOUT ran 230 mV past regulation. With no
+load only the string discharges the 1 uF, so the error stays for tens of milliseconds.
+
+An NMOS diode from PB to EAOUT (MCLAMP) now stops EAOUT a threshold below PB. It is off in regulation (the
+untrimmed output moved by less than 0.001%), and it shortens the swing that the EA must slew after
+regulation. The peak fell to 1.86 V and the settling error to 2.7% at tt with no load (2.98% at ss_cold).
+
+A PMOS diode from PB to EAOUT in place of the NMOS one holds EAOUT a little higher and gained only 0.1%
+(2.88% at ss_cold), so it was not kept. The rest of the delay was in the divider tap: its 0.4 MOhm into the
+Brokaw bases and the cascode-gate filter lag VOUT by about 2 us, and at 38 mV/us that is some 80 mV of
+VOUT that the loop does not see yet (at 125 us VFB read 1.041 V while VOUT was already 1.824 V). A 4 pF
+cap_cmim across the upper leg (CFF) removes the lag. It brought the no-load settling error at ss_cold to
+1.3% and the peak to 1.83 V, and the phase margin stays at 58.6 degrees or more over every corner, load
+and ESR.
+
+Operating points that Newton could not find
+-------------------------------------------
+
+Even with resistive loads and start points on VOUT and VFB, ngspice fell back to its transient operating
+point at some corners and loads, and that fallback stops wherever the self-biased core happens to be (VOUT
+at 0.49 V at ss_cold, 1 mA). Three changes made Newton converge at all nine regulation points: a start
+point of 0 V on KICK (the kick released), ``rshunt=1e12`` in the simulator options (1 TOhm from every node
+to ground, a few pA in all), and the npn13G2 self-heating switched off (``selft=0``), because its thermal
+node at 30 nA only stalls the solution. The trim bench now refuses an operating point that came from the
+transient fallback. Where a nominal run of the trim over corners still meets one, it loads the circuit
+again with the next of five start-point sets, since a nominal run has no mismatch to keep.

@@ -135,6 +135,14 @@ def build(up, base, vb):
     sheet.label(-300, 330, "GND")
     sheet.text("wire-load estimate, VFB to the Brokaw bases", -280, 290)
 
+    sheet.lines.append(
+        f"C {{sg13g2_pr/cap_cmim.sym}} -300 500 0 0 {{name=CFF model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}}"
+    )
+    sheet.label(-300, 470, "VSNS")
+    sheet.label(-300, 530, "VFB")
+    sheet.text("CFF, 4 pF across the upper leg: without it the tap (0.4 MOhm) lags VOUT by about 2 us "
+               "into the Brokaw bases, and a start-up overshoots by that much more", -280, 490)
+
     header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(header + sheet.lines) + "\n"
 
