@@ -105,8 +105,8 @@ and says where that part is not built yet.
        cascode cannot sink, and VCE reaches 1.3 to 1.5 V before Q1 conducts.
      - While the kick flows, a switch gated by KICK holds the Q1 collector at VFB; in shutdown X, Y and the
        cascode gates sit at VFB. VCE is now recorded in the EN-step and VIN-dip runs too.
-     - ``en_step`` and ``vin_dip`` (rows en_step_vce, vin_dip_vce). The EN-step row is still open: Q1 reaches
-       1.25 V for about 15 ns at ss_cold, at the moment a running macro is disabled.
+     - ``en_step`` and ``vin_dip`` (rows en_step_vce, vin_dip_vce). Disabling a running macro at ss_cold
+       also reached 1.25 V until the feed-forward capacitor across the upper divider leg went in.
    * - S4
      - major
      - A ground-referred buffer input holds EAOUT fixed at constant load while PB rises with VIN, so the EA

@@ -115,3 +115,12 @@ to ground, a few pA in all), and the npn13G2 self-heating switched off (``selft=
 node at 30 nA only stalls the solution. The trim bench now refuses an operating point that came from the
 transient fallback. Where a nominal run of the trim over corners still meets one, it loads the circuit
 again with the next of five start-point sets, since a nominal run has no mismatch to keep.
+
+Q1 collector-emitter voltage when the macro is disabled
+--------------------------------------------------------
+
+At ss_cold, disabling a running macro at 3.3 V pulled VFB and both Brokaw emitters down for about 15 ns
+while ENB rose (E1 reached -0.15 V), and Q1 saw a VCE of 1.25 V against the 1.2 V that the model allows.
+Lifting EAOUT and PB only after ENB was high made no difference, so that change was not kept. The
+feed-forward capacitor CFF, added for the start-up, ties VFB to VSNS at such speeds and holds it through
+the edge. The largest VCE in the EN-step runs is now 0.90 V.

@@ -34,7 +34,43 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (every leaf block simulated as transistors with estimated
+wire loads, nothing extracted), printed by `signoff run signoff/ldo.toml` as `make check` runs it, at the
+corners tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C,
+bcs). That run ends SIGNOFF OPEN: every row is met except the model row, which is not built yet.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 1.68 mV | tt |
+| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 2.60 mV | tt, sample 9 |
+| Output after one trim, over temperature, supply and load | 2.5% or less | 1.02% | ss_cold |
+| No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.66 uA | tt |
+| Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 58.6 degrees | ss_cold, 10 mA |
+| Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 17.7 mV | ff_hot |
+| Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 13.5 mV | ff_hot |
+| Line regulation at 20 mA, 2.5 to 3.3 V | 8 mV or less | 1.10 mV | ff_hot |
+| Start-up, error from 300 us on | 2% or less | 1.52% | tt, no load, 2.5 V |
+| Start-up, highest VOUT | 1.95 V or less | 1.835 V | tt, no load, 2.5 V |
+| Untrimmed output at mid-code, 1 mA | within 2% | 0.093% | tt |
+| Untrimmed output at mid-code, no load and 20 mA | within 4% | 0.66% | ff_hot, 20 mA |
+| Model load-step undershoot against the transistors | within 15% | not built | |
+
+The project adds rows of its own, in the same run:
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| npn13G2 VCE during start-up | 1.2 V or less | 0.94 V | ss_cold |
+| npn13G2 VCE during the load step | 1.2 V or less | 0.71 V | ss_cold |
+| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.937 V | ss_cold |
+| npn13G2 VCE during the EN steps | 1.2 V or less | 0.90 V | ss_cold |
+| VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.814 V | tt |
+| npn13G2 VCE during the VIN dip | 1.2 V or less | 0.82 V | ss_cold |
+| String current less pass current, EA driven high, no load | 0 or more | 1.19 uA | ff_hot |
+
+Both planted faults are caught in that run: the trim bus wired in reverse leaves 46 mV after trim, and
+Q1 and Q2 exchanged put the untrimmed output 17% to 83% off. The block figures (VB over temperature, EA
+gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are in `records/`,
+each under the command that printed it.
 
 ## Set-up
 
