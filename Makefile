@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := ldo_bgea ldo_buffer ldo_pass ldo_divider ldo_startup ldo_enable
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ldo.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ff_hot

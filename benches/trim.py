@@ -180,6 +180,8 @@ def main(mode):
     spice = Ngspice(folder / "trim.log")
     spice.command(f"source {write_deck(folder)}")
     if mode == "corners":
+        if "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text():
+            raise SimulationError("the corners bench loads the circuit again, so it must run without mismatch")
         reading = solve_nominal(spice, folder, MID_CODE, **TRIM_CONDITION)
         result = choose_code(f"v(vout) = {reading}", table)
     else:
