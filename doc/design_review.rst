@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation from the
 specification and model files. Each finding below was worked through a concrete failing case, the plan
 was fixed, and a bench or run now covers it. A second review of the plan added the cases S1 to S4. The
 last column names the bench in ``signoff/ldo.toml`` (or the recorded make target) that covers the case,
-and says where that part is not built yet.
+and says where that part is not built yet. Figures quoted in the table come from the schematic, from the
+bench named beside them as ``signoff sim`` prints it.
 
 .. list-table::
    :header-rows: 1

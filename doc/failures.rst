@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure that a simulation showed while the regulator was built, with its cause and the
-fix that went in. The figures come from the schematic at the corner named.
+fix that went in. The figures come from the schematic at the corner named, from the block bench or
+sign-off bench that the entry names, run by ``signoff sim`` or ``signoff run``.
 
 Trim reach about code 16
 ------------------------
