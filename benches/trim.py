@@ -178,13 +178,13 @@ def main(mode):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = StepTable.read(STEP_TABLE)
     spice = Ngspice(folder / "trim.log")
-    spice.command(f"source {write_deck(folder)}")
     if mode == "corners":
         if "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text():
             raise SimulationError("the corners bench loads the circuit again, so it must run without mismatch")
         reading = solve_nominal(spice, folder, MID_CODE, **TRIM_CONDITION)
         result = choose_code(f"v(vout) = {reading}", table)
     else:
+        spice.command(f"source {write_deck(folder)}")
         result = trim(spice, table)
     print(f"code = {result.code}")
     print(f"in_reach = {int(result.in_reach)}")
