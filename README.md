@@ -96,7 +96,7 @@ are `make records`; their results are the small tables under `records/`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the leaf schematics, one block a file, and the scripts that typed out the regular ones |
-| `spice/ldo.spice` | the hand-written levels above them: ldo_core, ldo_loop and ldo |
+| `spice/` | the hand-written levels above them, one a file: ldo_core, ldo_loop and ldo |
 | `benches/` | the ngspice testbenches of the sign-off rows, and the trim bench |
 | `benches/blocks/` | block benches, run by the recorded make targets and while designing |
 | `ldo_trim/` | the production trim (numpy) and the generator of its step table |
