@@ -9,11 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ldo.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ff_hot
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists generated steptable main check test signoff pending records clean \
-	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep
+.PHONY: all netlists generated steptable layout rules main check test signoff pending records clean \
+	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
-all: netlists steptable main
+all: netlists steptable layout main
 
 # Netlists
 # xschem needs $HOME/.xschem, and undo in memory for parallel runs
@@ -49,25 +50,45 @@ build/trim/step_table.csv: build/xschem/ldo_divider.spice ldo_trim/steps.py
 ldo_trim/step_table.csv: build/trim/step_table.csv
 	cp $< $@
 
+# Drawn core, its extracted netlist and its picture for the documents
+layout: build/layout/ldo_core.gds build/layout/ldo_core.spice doc/ldo_core_layout.png
+
+build/layout/ldo_core.gds: layout/ldo_core.py spice/ldo_core.spice build/xschem/ldo_bgea.spice build/xschem/ldo_buffer.spice
+	$(KLAYOUT) -r layout/ldo_core.py
+
+# Magic's extraction drops the instance parameter selft=0, and the HBT self-heating node at 30 nA
+# stalls the operating point, so it is put back on every npn13G2
+build/layout/ldo_core.spice: build/layout/ldo_core.gds signoff/ldo_core.toml
+	signoff extract signoff/ldo_core.toml ldo_core --to build/layout/extracted
+	sed -E 's/^(X\S+ .* npn13g2 .*)$$/\1 selft=0/I' build/layout/extracted/ldo_core.spice > $@
+
+doc/ldo_core_layout.png: build/layout/ldo_core.gds layout/snapshot.py
+	$(KLAYOUT) -r layout/snapshot.py
+
+# Own measurement of LU.b and the wide-metal spacing on the drawn core; any violation fails
+rules: build/layout/ldo_core.gds
+	$(PYTHON) layout/rules.py build/layout/ldo_core.gds ldo_core | tee build/layout/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/layout/rules.txt && grep -qx 'wide_metal_violations = 0' build/layout/rules.txt
+
 # Main job: the typical-corner regulation and quiescent current
 main: netlists steptable
 	$(SIM) regulation --corner tt
 	$(SIM) iq --corner tt
 
 # Test command of CI
-check: netlists steptable test signoff pending
+check: netlists steptable layout test rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists steptable generated
+signoff: netlists steptable generated layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Recorded runs, outside CI; each writes a small table under records/
-records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep
+records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
 record-bgea-temp: netlists
 	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
@@ -81,6 +102,24 @@ record-load-sweep: netlists
 record-pm-sweep: netlists
 	$(PYTHON) tools/record.py records/pm_sweep.txt \
 	  "$(SIM) loop --corner ss_cold --at iload=1e-5,1.26e-5,1.58e-5,2e-5,2.51e-5,3.16e-5,3.98e-5,5.01e-5,6.31e-5,7.94e-5,1e-4,1.26e-4,1.58e-4,2e-4,2.51e-4,3.16e-4,3.98e-4,5.01e-4,6.31e-4,7.94e-4,1e-3,1.26e-3,1.58e-3,2e-3,2.51e-3,3.16e-3,3.98e-3,5.01e-3,6.31e-3,7.94e-3,1e-2,1.26e-2,1.58e-2,2e-2 --at esr=0.01,0.1"
+
+# Crossings of process, supply and temperature, outside signoff/ so that CI never runs them
+CROSSINGS := ff_hot:vdd=2.5 ss_cold:temp=85 ff_hot:temp=-40 tt-sf tt-fs ss_cold-bcs ff_hot-wcs
+CROSSING_SIM := signoff sim records/crossings.toml -j 3
+BLOCK_BENCHES := bgea_temp bgea_ac buffer_dc divider_codes startup_kick
+
+# The start-up bench ramps VIN to vramp and never reads vdd, so a supply crossing sets vramp
+record-crossings: netlists layout
+	$(PYTHON) tools/record.py records/crossings.txt $(foreach c,$(CROSSINGS), \
+	  $(foreach b,$(BLOCK_BENCHES) regulation iq,"$(CROSSING_SIM) $(b) --corner $(subst :, --at ,$(c))") \
+	  "$(CROSSING_SIM) loop --corner $(subst :, --at ,$(c)) --at iload=1e-5,1e-2,1.26e-2 --at esr=0.01" \
+	  "$(CROSSING_SIM) startup --corner $(subst :, --at ,$(subst vdd=,vramp=,$(c)))")
+	$(PYTHON) tools/summarize.py crossings records/crossings.txt
+
+record-trim-300: netlists layout
+	$(PYTHON) tools/record.py records/trim_300.txt \
+	  "$(SIM) trim -j 3 --corner tt --samples 300 --out build/records/trim_300"
+	$(PYTHON) tools/summarize.py trim records/trim_300.txt build/records/trim_300/spec/trim
 
 clean:
 	rm -rf build
