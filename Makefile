@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ff_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists generated steptable layout rules main check test signoff pending records clean \
+.PHONY: all netlists generated steptable layout extract rules main check test signoff pending records clean \
 	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
 all: netlists steptable layout main
@@ -51,15 +51,17 @@ ldo_trim/step_table.csv: build/trim/step_table.csv
 	cp $< $@
 
 # Drawn core, its extracted netlist and its picture for the documents
-layout: build/layout/ldo_core.gds build/layout/ldo_core.spice doc/ldo_core_layout.png
+layout: build/layout/ldo_core.gds doc/ldo_core_layout.png
 
 build/layout/ldo_core.gds: layout/ldo_core.py spice/ldo_core.spice build/xschem/ldo_bgea.spice build/xschem/ldo_buffer.spice
 	$(KLAYOUT) -r layout/ldo_core.py
 
 # Magic's extraction drops the instance parameter selft=0, and the HBT self-heating node at 30 nA
 # stalls the operating point, so it is put back on every npn13G2
-build/layout/ldo_core.spice: build/layout/ldo_core.gds signoff/ldo_core.toml
-	signoff extract signoff/ldo_core.toml ldo_core --to build/layout/extracted
+extract: build/layout/ldo_core.spice
+
+build/layout/ldo_core.spice: build/layout/ldo_core.gds layout/ldo_core.toml
+	signoff extract layout/ldo_core.toml ldo_core --to build/layout/extracted
 	sed -E 's/^(X\S+ .* npn13g2 .*)$$/\1 selft=0/I' build/layout/extracted/ldo_core.spice > $@
 
 doc/ldo_core_layout.png: build/layout/ldo_core.gds layout/snapshot.py
@@ -81,7 +83,7 @@ check: netlists steptable layout test rules signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists steptable generated layout
+signoff: netlists steptable generated
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

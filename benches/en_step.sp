@@ -16,7 +16,6 @@ xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 .control
 tran 20n 500u
-meas tran vout_op_v find v(vout_warm) at=0
 meas tran cold_peak_v max v(vout_cold)
 meas tran warm_peak_v max v(vout_warm) from=200u to=500u
 echo "vout_peak_v = $&cold_peak_v"

@@ -115,3 +115,59 @@ bench named beside them as ``signoff sim`` prints it.
      - The buffer input is a PMOS with its source at VIN through degeneration, so EAOUT tracks VIN at
        constant load (d EAOUT / d VIN of 1.03 to 1.06 at 20 mA).
      - ``line`` at every corner (row line_regulation); ``buffer_dc``.
+
+Review of the landed schematic
+------------------------------
+
+A later review read the landed schematic and ran short simulations on it (operating points, the loop at
+the crossings, shorts, overloads and supply steps). The repairs below were made and measured on the
+schematic in scratch runs but are not landed yet (see the design failures), so every case stands in the
+pending list. The figures are those of the scratch runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 V for 50 us: VOUT is left
+       14 to 79 mV high, and only the 1 uA string discharges 1 uF.
+     - The cascode gates run on a copy of PB instead of a VIN-dependent start current, and the RUN
+       pull-down no longer has its gate on VFB (see the failure notes). An overshoot sink was tried and
+       removed, because its bias took the phase margin at 10 uA to 19.5 degrees.
+     - Pending: benches for the no-load line step and the 1.9 V dip, with their rows.
+   * - L2
+     - major
+     - VOUT shorted through 20 mohm: the feed-forward capacitor pulls VFB to -0.45 to -0.52 V, and Q2's VCE
+       reaches 1.42 V at 2.5 V and 1.56 V at 3.3 V (tt).
+     - Not fixed yet. The current limit holds (45 to 80 mA), and VOUT recovers within 0.11% by 300 us.
+     - Pending: a bench for the output short at 2.5 and 3.3 V with its rows.
+   * - L3
+     - minor
+     - Load regulation from no load to 20 mA at ff_hot is 21 mV, and EAOUT sits 0.19 V under VIN at no load.
+     - Budgeted rather than changed: the bias that lowered EAOUT at no load went with the overshoot sink.
+       The accuracy after one trim is held by trimmed_drift (1.02% on the schematic).
+     - ``trim_corners`` (row trimmed_drift); ``regulation`` (row regulation_corners).
+   * - L4
+     - minor
+     - A failed operating point falls back to a transient one and the deck goes on (VOUT at 0.58 V in the
+       loop bench at ff_hot, 10 uA).
+     - Each bench that starts from an operating point prints it as vout_op_v and resets before its main
+       analysis, with one row a bench (1.7 to 1.9 V).
+     - Pending.
+   * - L5
+     - blocker
+     - EN toggled at 3.3 V with no load: each enable adds 58 to 104 mV, because VFB sags to 0.73 V in
+       shutdown, so the start-up kicks and the EA drives MP on at every enable.
+     - A hold keeps GATE at VIN for 25 to 40 us after EN rises.
+     - Pending: a bench that toggles EN three times at no load and at 20 mA, with its rows.
+   * - L6
+     - minor
+     - A DC sweep after other analyses settles at VOUT 1.891 V at 20 mA, tt.
+     - Not run yet: the transient from that solution is in the pending list.
+     - None yet.

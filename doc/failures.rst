@@ -125,3 +125,71 @@ while ENB rose (E1 reached -0.15 V), and Q1 saw a VCE of 1.25 V against the 1.2 
 Lifting EAOUT and PB only after ENB was high made no difference, so that change was not kept. The
 feed-forward capacitor CFF, added for the start-up, ties VFB to VSNS at such speeds and holds it through
 the edge. The largest VCE in the EN-step runs is now 0.90 V.
+
+Review repairs not yet landed
+-----------------------------
+
+The notes below come from the repairs of the review cases L1 to L6, made and measured on the schematic
+with scratch decks and ``signoff sim``. Those repairs are not in the circuit yet. With them in place and
+the core extracted, the operating points of the loop and line benches settled in the zero-current state
+of the Brokaw cell (VOUT near 0 V at ss_cold for most loads), and a whole run of the sign-off could not be
+completed, so the circuit stays as before and every case stands in the pending list. The figures are
+those of the scratch runs named in each note.
+
+VIN edges moved the cascode gates
+---------------------------------
+
+With no load, a 2.5 to 3.3 V step on VIN with 1 us edges left VOUT 31 mV high at ss_cold (``line_step``,
+1.7% and 2.2% at 300 us). During the edge EAOUT fell from 1.96 to 1.52 V instead of following VIN, so the
+buffer input MI saw 1.2 V of drive and MP ran at 58 mA. The cause was the cascode gate line NC: its
+follower MF ran on MST alone, a PMOS with its gate at GND, whose current doubles from 2.5 to 3.3 V, so NC
+rose 80 mV with VIN. The cascode sources followed, and Cc (4 pF from VSNS to X) drew the charge for that
+out of EAOUT through MC1. The repair runs MF on a 1:4 copy of PB (MNCB), which does not depend on VIN, and lets MST
+only add a start current of a few tens of nA (five 0.5u/80u devices in series). In an open-loop test at
+ss_cold EAOUT then followed the VIN edge, and the no-load line step left 0.7% to 1.0% at 300 us. Note that this
+copy ties the cascode gates to PB again, and with the extracted core it is the likely cause of the
+zero-current operating points.
+
+VIN edges coupled into VFB
+--------------------------
+
+The RUN pull-down of the start-up block (MLEAK, 0.5u/400u) had its gate on VFB, so about 1 pF of gate
+sat between VFB and a node at VIN. A 0.8 V edge on VIN moved VFB by up to 0.1 V, which the error
+amplifier read as an output error. On a falling VIN edge that turns MP on. The repair moves the gate of MLEAK to
+GND. RUN is then still pulled down by a fixed 20 to 40 nA, which MSENSE overcomes once the Brokaw cell runs.
+
+VFB sags in shutdown, and each enable charged the output further
+----------------------------------------------------------------
+
+EN toggled at 3.3 V with no load raised VOUT at every enable (1.918, 2.001 and 2.069 V after three
+enables at tt, ``en_toggle`` before the fix). In shutdown the mirror is off, so the Brokaw emitters draw
+their current through the bases from the divider, and VFB sits at 0.73 V although VOUT is still at
+1.80 V. On enable the start-up block sees VFB below 0.8 V and kicks, and the error amplifier, which also
+sees a low VFB, drives MP on until VFB recovers. The repair adds a hold in ldo_enable that keeps GATE at VIN (MH in
+ldo_pass) for 25 to 40 us after EN rises, timed by a 0.5u/400u PMOS into a 2 pF MOS capacitor and
+cleared in shutdown. With the hold, three enables at tt peaked at 1.809 V and settled within 0.1% (scratch run, schematic).
+
+Overshoot sink on VOUT, tried and removed
+-----------------------------------------
+
+An overshoot sink on VOUT was tried: a copy of MI against a fixed share of NB detected an EA that had cut
+MP, and a 300:1 NMOS mirror in ldo_pass pulled 150 to 300 uA from VOUT. The detector needed MI to carry a
+bias of about 35 nA at no load, which raised the buffer's transconductance at light load twentyfold. The
+phase margin at 10 uA fell to 19.5 degrees at tt, and several operating points only converged through
+ngspice's transient fallback. The sink and the bias were removed. 
+
+Operating point before an analysis in the same session
+------------------------------------------------------
+
+When the loop bench printed VOUT from an ``op`` and then ran ``ac``, the second operating point failed
+gmin and source stepping and fell back to a transient one at VOUT of 0.58 V or less, while the first had
+converged. A ``reset`` between the two makes the second solve start afresh, and it converges. The benches of the
+repair do so.
+
+Start current through one 400 um gate
+-------------------------------------
+
+MST as a single 0.5u/400u device made the drawn core a 406 um by 83 um strip (33,681 um2), because a MOS
+gate can be neither bent nor split for LVS, and put 244 fF of wiring on EAOUT. Five 0.5u/80u devices in
+series carry the same current and brought the core to 100.6 um by 199.5 um (20,071 um2). As landed, with
+MST of 0.5u/70u, the core is 100.6 um by 175.6 um (17,672 um2).

@@ -74,11 +74,11 @@ C {lab_pin.sym} 1220 -150 0 1 {name=l36 lab=VIN}
 T {Brokaw sense, 16u/1u in 2 fingers: one quarter of the 64u/1u PB diode, 0.25 uA at nominal} 1260 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MLEAK l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=RUN}
-C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=GND}
+C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=VFB}
 C {lab_pin.sym} 1220 30 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=VIN}
-T {RUN pull-down, 0.5u/400u, gate at GND: a 200 um2 gate on VFB would couple VIN edges into the loop,
-so RUN is pulled down by a fixed 20 to 40 nA that MSENSE overcomes once the Brokaw cell runs} 1260 -20 0 0 0.25 0.25 {}
+T {RUN pull-down, 0.5u/400u: 11 nA in regulation (tt, 2.5 V),
+strong once VFB is low, so a dead core with VFB low is kicked again} 1260 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 150 0 0 {name=MRESET l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l41 lab=RUN}
 C {lab_pin.sym} 1180 150 0 0 {name=l42 lab=ENB}

@@ -103,14 +103,9 @@ nmos("MN1", x0 + 480, -400, "NB", "NB", "GND", "2u", "2u")
 # cascode gate: a PMOS follower of the filtered VFB, fed by an EN-gated start current
 x1 = 1000
 text(x1, -760, "Cascode gate NC = VFBF + VSG(MF). MF tracks the cascode VGS within 60 mV at every corner.")
-text(x1, -730, "MF runs on a 1:4 copy of PB (MNCB), which does not move with VIN, so VIN edges leave X and Cc alone.")
-text(x1, -700, "MST adds an EN-gated start current of a few tens of nA, so the re-enable cannot stick at zero.")
+text(x1, -730, "Its 0.25 uA comes from MST, not from PB, so NC carries no signal and the re-enable cannot stick at zero.")
 pmos("MSW", x1, -650, "SW", "ENB", "VIN", "0.5u", "0.5u")
-# five 0.5u/80u in series in place of one 400 um gate, so that the drawn core stays compact
-chain = ["SW", "ST1", "ST2", "ST3", "ST4", "NC"]
-for unit in range(5):
-    pmos(f"MST{unit + 1}", x1 - 240 + 60 * unit, -500, chain[unit + 1], "GND", chain[unit], "0.5u", "80u")
-pmos("MNCB", x1 + 120, -500, "NC", "PB", "VIN", "16u", "1u", 2)
+pmos("MST", x1, -500, "NC", "GND", "SW", "0.5u", "70u")
 pmos("MF", x1, -350, "GND", "VFBF", "NC", "2u", "2u", 1, "NC")
 text(x1 + 240, -520, "VFB low-pass, 4.3 MOhm and 2 pF (20 kHz): keeps the loop signal off the cascode gates")
 for bar in range(10):
@@ -143,5 +138,12 @@ text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on 
 place("cmim", "CC", x0, -100, {"P": "X", "M": "VSNS"}, "model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X")
 text(x0 + 240, -200, "C_EA 38 fF drawn")
 place("cmim", "CEA", x0 + 240, -100, {"P": "EAOUT", "M": "GND"}, "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X")
+
+# wire loads
+text(x0, 20, "Wire-load estimates (cparasitic), removed once the core is drawn")
+for index, (net, value) in enumerate([("EAOUT", "10f"), ("PB", "10f"), ("X", "20f"), ("Y", "10f"), ("NC", "10f"),
+                                      ("VFB", "20f"), ("E1", "10f"), ("VE", "10f"), ("NB", "5f")]):
+    place("cpara", f"CW_{net}", x0 + 100 * index, 120, {"P": net, "M": "GND"},
+          f"model=cparasitic C={value} spiceprefix=X")
 
 Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/ldo_bgea.sch").write_text("\n".join(lines) + "\n")

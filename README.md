@@ -67,6 +67,15 @@ The project adds rows of its own, in the same run:
 | npn13G2 VCE during the VIN dip | 1.2 V or less | 0.82 V | ss_cold |
 | String current less pass current, EA driven high, no load | 0 or more | 1.19 uA | ff_hot |
 
+The core (ldo_bgea and ldo_buffer) is drawn by `layout/ldo_core.py` from the kit's PCells and fixed
+cells: a 6 by 6 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated
+mirror and cascodes with end dummies, and interleaved rppd bars. It measures 100.6 um by 175.6 um
+(17,672 um2), and our own check of LU.b and the wide-metal spacing (`make rules`) finds no violation.
+The core is not signed off yet and its extraction is not yet used by the regulator benches, so every
+figure above is the schematic's. `signoff/pending` says why.
+
+![Drawn core](doc/ldo_core_layout.png)
+
 Both planted faults are caught in that run: the trim bus wired in reverse leaves 46 mV after trim, and
 Q1 and Q2 exchanged put the untrimmed output 17% to 83% off. The block figures (VB over temperature, EA
 gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are in `records/`,
@@ -79,13 +88,15 @@ The project needs these tools, which the machine image provides:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with its shared library, xschem, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- KLayout with its Python module, and Magic and Netgen for the core's extraction.
 - Python 3 with numpy, and pytest for the tests.
 
 Two commands do the rest:
 
 ```
 make          # netlists, step table, and the typical-corner regulation and quiescent-current benches
-make check    # the test command of CI: builds from source, runs the Python tests and signoff run
+make check    # the test command of CI: builds from source and the core's layout, runs the Python tests,
+              # the own rule check and signoff run
 ```
 
 `.ci/run` installs what it uses and calls `make check`. The recorded sweeps that are too long for CI
@@ -99,9 +110,11 @@ are `make records`; their results are the small tables under `records/`.
 | `spice/` | the hand-written levels above them, one a file: ldo_core, ldo_loop and ldo |
 | `benches/` | the ngspice testbenches of the sign-off rows, and the trim bench |
 | `benches/blocks/` | block benches, run by the recorded make targets and while designing |
+| `layout/` | the drawing script of the core, its configuration, and our own LU.b and wide-metal check |
 | `ldo_trim/` | the production trim (numpy) and the generator of its step table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the trim, with their cases, and the planted faults |
+| `tests/` | tests of the trim, the rule check and the record summaries, with their cases, and the planted faults |
+| `tools/` | the record runner and its summary of the crossings and of the 300-sample trim |
 | `doc/` | the design review and the design failures |
 
 ## Open items
