@@ -50,7 +50,7 @@ build/trim/step_table.csv: build/xschem/ldo_divider.spice ldo_trim/steps.py
 ldo_trim/step_table.csv: build/trim/step_table.csv
 	cp $< $@
 
-# Drawn core, its extracted netlist and its picture for the documents
+# Drawn core and its picture for the documents; the extraction is a target of its own
 layout: build/layout/ldo_core.gds doc/ldo_core_layout.png
 
 build/layout/ldo_core.gds: layout/ldo_core.py spice/ldo_core.spice build/xschem/ldo_bgea.spice build/xschem/ldo_buffer.spice
