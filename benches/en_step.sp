@@ -6,16 +6,17 @@ LDO EN steps at 3.3 V, from VOUT of 0 and of 1.8 V
 Vsup vsup 0 dc 3.3
 xcold_board vsup vin_cold vout_cold board esr=0.05
 xwarm_board vsup vin_warm vout_warm board esr=0.05
-Ven_cold en_cold 0 dc 3.3 pwl(0 0 20u 0 21u 3.3)
+Ven_cold en_cold 0 dc 0 pwl(0 0 20u 0 21u 3.3)
 Ven_warm en_warm 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 0 220u 0 221u 3.3)
 xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
 xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0
+.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.hold)=3.3
 
 .control
-tran 20n 500u
+tran 100n 500u
+meas tran vout_op_v find v(vout_warm) at=0
 meas tran cold_peak_v max v(vout_cold)
 meas tran warm_peak_v max v(vout_warm) from=200u to=500u
 echo "vout_peak_v = $&cold_peak_v"

@@ -16,6 +16,7 @@ tran 1u 200u
 meas tran iq_a avg i(vsup) from=100u to=200u
 let iq_ua = -1e6*iq_a
 meas tran vout_v avg v(vout) from=100u to=200u
+meas tran vout_op_v find v(vout) at=0
 print iq_ua
 .endc
 .end

@@ -13,6 +13,7 @@ Rload vout 0 90
 .control
 dc vsup 2.5 3.3 0.4
 let dvout_mv = 1000*abs(v(vout)[2] - v(vout)[0])
-print dvout_mv
+let vout_op_v = v(vout)[0]
+print dvout_mv vout_op_v
 .endc
 .end

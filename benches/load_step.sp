@@ -15,6 +15,7 @@ Istep vout 0 dc 0 pwl(0 0 20u 0 21u 19.9m 120u 19.9m 121u 0)
 * Both figures are taken from the level before each edge, so they include the static load regulation
 .control
 tran 20n 260u
+meas tran vout_op_v find v(vout) at=0
 meas tran light_v avg v(vout) from=10u to=20u
 meas tran heavy_v avg v(vout) from=110u to=120u
 meas tran low_v min v(vout) from=20u to=120u

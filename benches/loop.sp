@@ -15,6 +15,12 @@ Rload vout 0 {1.8/max(iload, 1e-9)}
 Vbreak vsns vout dc 0 ac 1
 
 .control
+op
+let vout_op_v = v(vout)
+print vout_op_v
+
+* A fresh start for the .ac operating point: a second solve from the last one can fail to converge
+reset
 ac dec 40 1 100meg
 let loop_gain = -v(vout)/v(vsns)
 let loop_db = db(loop_gain)

@@ -15,6 +15,7 @@ Rload vout 0 {1.8/max(iload, 1e-9)}
 .control
 op
 let error_pct = 100*abs(v(vout)/1.8 - 1)
-print v(vout) error_pct
+let vout_op_v = v(vout)
+print vout_op_v error_pct
 .endc
 .end

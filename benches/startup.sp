@@ -17,6 +17,8 @@ Rload vout 0 {1.8/max(iload, 1e-9)}
 op
 let settled = v(vout)
 set settled_v = "$&settled"
+echo "vout_op_v = $settled_v"
+reset
 tran 50n 1m
 meas tran vout_peak_v max v(vout)
 let deviation = abs(v(vout) - $settled_v)

@@ -120,9 +120,10 @@ Review of the landed schematic
 ------------------------------
 
 A later review read the landed schematic and ran short simulations on it (operating points, the loop at
-the crossings, shorts, overloads and supply steps). The repairs below were made and measured on the
-schematic in scratch runs but are not landed yet (see the design failures), so every case stands in the
-pending list. The figures are those of the scratch runs.
+the crossings, shorts, overloads and supply steps). The repair of L2 is in the circuit, with its bench and
+rows. The other repairs were made and measured on the schematic in scratch runs but are not landed yet
+(see the design failures), so those cases stand in the pending list, and their figures are those of the
+scratch runs.
 
 .. list-table::
    :header-rows: 1
@@ -143,10 +144,14 @@ pending list. The figures are those of the scratch runs.
      - Pending: benches for the no-load line step and the 1.9 V dip, with their rows.
    * - L2
      - major
-     - VOUT shorted through 20 mohm: the feed-forward capacitor pulls VFB to -0.45 to -0.52 V, and Q2's VCE
-       reaches 1.42 V at 2.5 V and 1.56 V at 3.3 V (tt).
-     - Not fixed yet. The current limit holds (45 to 80 mA), and VOUT recovers within 0.11% by 300 us.
-     - Pending: a bench for the output short at 2.5 and 3.3 V with its rows.
+     - VOUT shorted through 20 mohm at 3.3 V: Q2's VCE reaches 1.24 V at tt and 1.26 V at ss_cold, and VFB
+       falls to -0.30 and -0.35 V. The peak comes 170 ns into the short, while VFB is still above ground
+       (see the design failures).
+     - Collector-emitter clamps MXE and MYE gated by NB, and a diode MFD that lets the cascode gate filter
+       follow a large fall of VFB. The largest VCE in the short is now 0.94 V, and nothing moves in
+       regulation.
+     - ``short`` at 2.5 and 3.3 V, every corner (rows short_vce, short_current, short_current_peak,
+       short_recovery, short_recovery_peak, op_short).
    * - L3
      - minor
      - Load regulation from no load to 20 mA at ff_hot is 21 mV, and EAOUT sits 0.19 V under VIN at no load.

@@ -126,6 +126,40 @@ Lifting EAOUT and PB only after ENB was high made no difference, so that change 
 feed-forward capacitor CFF, added for the start-up, ties VFB to VSNS at such speeds and holds it through
 the edge. The largest VCE in the EN-step runs is now 0.90 V.
 
+Brokaw pair cut off by an output short
+--------------------------------------
+
+With VOUT shorted through 20 mohm at 3.3 V, Q2 reached a VCE of 1.24 V at tt and 1.26 V at ss_cold
+(``short``). VOUT falls from 1.8 V to 0.6 V in 200 ns, and CFF drags VFB down with it and on to -0.30 V
+(-0.35 V at ss_cold). The peak, however, comes about 170 ns into the short, while VFB is still near
++0.05 V. Two things add up there. The falling base pulls both emitters 0.07 to 0.10 V below ground
+through the emitter junctions into R2. Q2 is cut off, and MC2 lifts Y to NC less one threshold, while NC
+still sits where the 8.6 us VFB filter holds it (1.89 V at tt, 2.00 V at ss_cold). After the edge, VCE
+stays near 1.19 V for several microseconds for the same reason.
+
+We first tried a clamp NMOS from VIN onto VFB in ldo_startup, biased from a small copy of PB so that it
+conducts only while VFB is near ground. It raised the lowest VFB from -0.30 to -0.24 V at tt but left the
+peak VCE at 1.242 V, because the peak is set before VFB crosses zero. A resistor in series with CFF was
+not simulated. By hand it cannot help much, because without CFF the divider still moves VFB at 3 to
+4 V/us into the 0.7 pF on VFB. Nothing outside the core reaches Y, NC or the emitters, so the fix is in
+ldo_bgea:
+
+- MXE and MYE (1u/1u NMOS, gate on NB) run from each collector to its emitter. When the short pulls PB
+  down, NB rises by about 0.27 V, so they keep the cascodes feeding the emitters. The emitters then stay
+  above 0.05 V, and X and Y stay where the cascodes put them. In regulation their VGS is 0.04 V at
+  ff_hot, 0.21 V at tt and 0.39 V at ss_cold, and they carry 41 fA at ff_hot. They have the W/L of MN1,
+  so they can carry at most a quarter of the PB current, and no state with the pair off can hold
+  itself.
+- MFD (2u/0.5u NMOS diode) runs from VFBF to VFB. Once VFB falls a threshold below VFBF it discharges the
+  2 pF of MCF, so NC, X and Y come down with VFB, which removes the plateau. In regulation it has 0 V
+  across it.
+
+The largest VCE in the short is now 0.94 V (ss_cold, 3.3 V). VFB still falls to -0.15 V at tt and
+-0.23 V at ss_cold, where no junction conducts. The no-load current moved by 1 pA and the phase margin by
+0.002 degrees. Start-up at tt with no load settles 0.3 mV higher (1.336%
+against 1.321% at 3.3 V), because MXE and MYE conduct a little while the EA is still driving the pass
+device. With 1u/4u devices that change was 0.15 mV, but the VCE in the short rose to 1.03 V.
+
 Review repairs not yet landed
 -----------------------------
 

@@ -66,11 +66,17 @@ The project adds rows of its own, in the same run:
 | VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.814 V | tt |
 | npn13G2 VCE during the VIN dip | 1.2 V or less | 0.82 V | ss_cold |
 | String current less pass current, EA driven high, no load | 0 or more | 1.19 uA | ff_hot |
+| npn13G2 VCE with VOUT shorted through 20 mohm, at 2.5 and 3.3 V | 1.2 V or less | 0.94 V | ss_cold, 3.3 V |
+| Pass current at the end of the 50 us short | 100 mA or less | 62.3 mA | ss_cold, 3.3 V |
+| Highest pass current during the short | 100 mA or less | 65.4 mA | ss_cold, 3.3 V |
+| Error 300 us after the short is released | 2% or less | 1.53% | tt, 2.5 V |
+| Highest VOUT after the short is released | 1.95 V or less | 1.836 V | tt, 2.5 V |
+| VOUT at the operating point of the short bench | 1.7 to 1.9 V | 1.808 to 1.809 V | every corner |
 
 The core (ldo_bgea and ldo_buffer) is drawn by `layout/ldo_core.py` from the kit's PCells and fixed
 cells: a 6 by 6 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated
-mirror and cascodes with end dummies, and interleaved rppd bars. It measures 100.6 um by 175.6 um
-(17,672 um2), and our own check of LU.b and the wide-metal spacing (`make rules`) finds no violation.
+mirror and cascodes with end dummies, and interleaved rppd bars. It measures 100.6 um by 176.6 um
+(17,769 um2), and our own check of LU.b and the wide-metal spacing (`make rules`) finds no violation.
 The core is not signed off yet and its extraction is not yet used by the regulator benches, so every
 figure above is the schematic's. `signoff/pending` says why.
 
