@@ -26,6 +26,16 @@ ven EN 0 {vdd}
 venb ENB 0 0
 veo EAOUT 0 1.8
 
+* Copy of the Brokaw mirror output XMP2, its drain at EAOUT. The branch current is ln(8) VT
+* across a copy of R1, as in the cell, so the copy runs where the cell does at this corner.
+ebr r1top 0 value = {log(8)*1.380649e-23*(temper + 273.15)/1.602176634e-19}
+vbr r1top r1a 0
+xr1 r1a 0 0 rppd w=0.5e-6 l=104e-6 m=1 b=0
+fbr pbr 0 vbr 1
+xmp1r pbr pbr VIN VIN sg13_hv_pmos w=64u l=1u ng=8 m=1
+xmp2r mirror_d pbr VIN VIN sg13_hv_pmos w=64u l=1u ng=8 m=1
+vmir mirror_d EAOUT 0
+
 * output held at 1.8 V, load and string
 vmo VOUTP VOUT 0
 rho VOUT VH 0.1
@@ -68,6 +78,8 @@ foreach load 0 10e-6 100e-6 1e-3 20e-3
   echo "mp_ma = $&imp"
   let isns = i(lbrk) * 1e6
   echo "isns_ua = $&isns"
+  let margin = @n.xmp2r.nsg13_hv_pmos[vds] - @n.xmp2r.nsg13_hv_pmos[vdss]
+  echo "mirror_margin_v = $&margin"
   let ifol = @n.xbuf.xmf.nsg13_hv_nmos[ids] * 1e9
   echo "follower_na = $&ifol"
   let ibuf = (i(vmb) + i(lbrk) - i(veo)) * 1e6
