@@ -13,6 +13,7 @@ xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
 .nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.hold)=3.3
+.nodeset v(vout_cold)=0 v(xcold.xloop.vfb)=0 v(xcold.xloop.hold)=0 v(xcold.xloop.gate)=3.3
 
 .control
 tran 100n 500u

@@ -39,7 +39,7 @@ Cout vout nesr 1u
 Resr nesr 0 0.05
 Rload vout 0 {load_ohm}
 * Newton needs a start near regulation
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 {nodesets}
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.hold)={vin} {nodesets}
 .end
 """
 
