@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: all netlists generated steptable layout extract rules main check test signoff pending records clean \
 	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
-all: netlists steptable layout main
+all: netlists steptable layout extract main
 
 # Netlists
 # xschem needs $HOME/.xschem, and undo in memory for parallel runs
@@ -56,13 +56,29 @@ layout: build/layout/ldo_core.gds doc/ldo_core_layout.png
 build/layout/ldo_core.gds: layout/ldo_core.py spice/ldo_core.spice build/xschem/ldo_bgea.spice build/xschem/ldo_buffer.spice
 	$(KLAYOUT) -r layout/ldo_core.py
 
-# Magic's extraction drops the instance parameter selft=0, and the HBT self-heating node at 30 nA
-# stalls the operating point, so it is put back on every npn13G2
+# Magic's extraction is edited in four ways before the regulator benches simulate it:
+# - Each rppd and rhigh body comes out as a net of its own, held only by a 1e15 ohm Rfloat and its
+#   capacitors. The kit's resistor models already carry the body capacitance, and these nearly
+#   floating nets made Newton fail on some mismatch samples, so they go with their capacitors.
+# - Dummies with every terminal on one net are dropped, as LVS drops them. They carry no current,
+#   and the internal nodes of the grounded npn13G2 are nearly floating too.
+# - selft=0 goes back on every npn13G2, because Magic drops it and the HBT self-heating node at
+#   30 nA stalls the operating point.
+# - Magic flattens xbgea/x to xbgea_x, and signoff maps a probe such as xcore.xbgea.x onto that only
+#   where a deck instantiates ldo_core itself. The regulator benches reach the core through ldo and
+#   ldo_loop, so the dots go back in and their probes find the same nets as on the schematic.
+CORE_BLOCKS := $(shell sed -n 's/^\(x[a-z0-9]*\) .*/\1/Ip' spice/ldo_core.spice | tr 'A-Z' 'a-z')
+DUMMY := ^X\S+ (\S+)( \1)+ (npn13g2|sg13_hv_nmos|sg13_hv_pmos|rppd|rhigh)\s
+FLOATING := NR == FNR { if ($$1 ~ /^Rfloat/) body[$$2] = 1; next } \
+	$$1 ~ /^Rfloat/ || $$1 ~ /^C/ && ($$2 in body || $$3 in body) { next } { print }
+
 extract: build/layout/ldo_core.spice
 
-build/layout/ldo_core.spice: build/layout/ldo_core.gds layout/ldo_core.toml
-	signoff extract layout/ldo_core.toml ldo_core --to build/layout/extracted
-	sed -E 's/^(X\S+ .* npn13g2 .*)$$/\1 selft=0/I' build/layout/extracted/ldo_core.spice > $@
+build/layout/ldo_core.spice: build/layout/ldo_core.gds signoff/ldo_core.toml spice/ldo_core.spice
+	signoff extract signoff/ldo_core.toml ldo_core --to build/layout/extracted
+	awk '$(FLOATING)' build/layout/extracted/ldo_core.spice build/layout/extracted/ldo_core.spice | \
+	  sed -E -e '/$(DUMMY)/Id' -e 's/^(X\S+ .* npn13g2 .*)$$/\1 selft=0/I' \
+	  $(foreach block,$(CORE_BLOCKS),-e 's/(\s)$(block)_(\S)/\1$(block).\2/Ig') > $@
 
 doc/ldo_core_layout.png: build/layout/ldo_core.gds layout/snapshot.py
 	$(KLAYOUT) -r layout/snapshot.py
@@ -73,7 +89,7 @@ rules: build/layout/ldo_core.gds
 	@grep -qx 'lu_b_violations = 0' build/layout/rules.txt && grep -qx 'wide_metal_violations = 0' build/layout/rules.txt
 
 # Main job: the typical-corner regulation and quiescent current
-main: netlists steptable
+main: netlists steptable extract
 	$(SIM) regulation --corner tt
 	$(SIM) iq --corner tt
 
@@ -83,7 +99,7 @@ check: netlists steptable layout test rules signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists steptable generated
+signoff: netlists steptable generated extract
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -92,16 +108,16 @@ pending:
 # Recorded runs, outside CI; each writes a small table under records/
 records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
-record-bgea-temp: netlists
+record-bgea-temp: netlists extract
 	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
 
-record-bgea-ac: netlists
+record-bgea-ac: netlists extract
 	$(PYTHON) tools/record.py records/bgea_ac.txt $(foreach c,$(CORNERS),"$(SIM) bgea_ac --corner $(c)")
 
-record-load-sweep: netlists
+record-load-sweep: netlists extract
 	$(PYTHON) tools/record.py records/load_sweep.txt $(foreach c,$(CORNERS),"$(SIM) load_sweep --corner $(c) --at iload=0,1e-5,1e-4,1e-3,1e-2,2e-2")
 
-record-pm-sweep: netlists
+record-pm-sweep: netlists extract
 	$(PYTHON) tools/record.py records/pm_sweep.txt \
 	  "$(SIM) loop --corner ss_cold --at iload=1e-5,1.26e-5,1.58e-5,2e-5,2.51e-5,3.16e-5,3.98e-5,5.01e-5,6.31e-5,7.94e-5,1e-4,1.26e-4,1.58e-4,2e-4,2.51e-4,3.16e-4,3.98e-4,5.01e-4,6.31e-4,7.94e-4,1e-3,1.26e-3,1.58e-3,2e-3,2.51e-3,3.16e-3,3.98e-3,5.01e-3,6.31e-3,7.94e-3,1e-2,1.26e-2,1.58e-2,2e-2 --at esr=0.01,0.1"
 
@@ -111,14 +127,14 @@ CROSSING_SIM := signoff sim records/crossings.toml -j 3
 BLOCK_BENCHES := bgea_temp bgea_ac buffer_dc divider_codes startup_kick
 
 # The start-up bench ramps VIN to vramp and never reads vdd, so a supply crossing sets vramp
-record-crossings: netlists layout
+record-crossings: netlists extract
 	$(PYTHON) tools/record.py records/crossings.txt $(foreach c,$(CROSSINGS), \
 	  $(foreach b,$(BLOCK_BENCHES) regulation iq,"$(CROSSING_SIM) $(b) --corner $(subst :, --at ,$(c))") \
 	  "$(CROSSING_SIM) loop --corner $(subst :, --at ,$(c)) --at iload=1e-5,1e-2,1.26e-2 --at esr=0.01" \
 	  "$(CROSSING_SIM) startup --corner $(subst :, --at ,$(subst vdd=,vramp=,$(c)))")
 	$(PYTHON) tools/summarize.py crossings records/crossings.txt
 
-record-trim-300: netlists layout
+record-trim-300: netlists extract
 	$(PYTHON) tools/record.py records/trim_300.txt \
 	  "$(SIM) trim -j 3 --corner tt --samples 300 --out build/records/trim_300"
 	$(PYTHON) tools/summarize.py trim records/trim_300.txt build/records/trim_300/spec/trim

@@ -39,13 +39,21 @@ Cout vout nesr 1u
 Resr nesr 0 0.05
 Rload vout 0 {load_ohm}
 * Newton needs a start near regulation
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.hold)={vin} {nodesets}
+.nodeset {start} v(xdut.xloop.hold)={vin}
 .end
 """
+
+# The Brokaw nodes get a start too, since VFB at 1.06 V over emitters at 0 V left one mismatch sample of
+# the extracted core to the transient fallback
+START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
+         "v(xdut.xloop.xcore.xbgea.x)=1.0 v(xdut.xloop.xcore.xbgea.nc)=1.8 v(xdut.xloop.xcore.xbgea.e1)=0.47")
 
 # More start points, tried in turn where a nominal run's operating point falls back to a transient
 NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",
             "v(xdut.xloop.pb)={pb}", "v(xdut.xloop.gate)={gate}")
+
+# Temperatures at which a nominal run converged, by supply and load
+SOLVED = {}
 
 # TRIM pins strapped to VIN or GND, so they follow VIN when it is stepped
 STRAP_ON, STRAP_OFF = 1.0, 1e12
@@ -141,27 +149,49 @@ def vout(spice):
 
 def write_deck(folder, variant=0, vin=TRIM_CONDITION["vin"]):
     straps = "\n".join(f"Rtrimhi{bit} vin trim{bit} {STRAP_OFF}\nRtrimlo{bit} trim{bit} 0 {STRAP_ON}" for bit in range(5))
-    nodesets = NODESETS[variant].format(eaout=vin - 0.6, pb=vin - 0.7, gate=vin - 0.4)
+    start = f"{START} {NODESETS[variant].format(eaout=vin - 0.6, pb=vin - 0.7, gate=vin - 0.4)}"
     deck = folder / f"trim{variant}.sp"
     deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                                   vin=vin, load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps, nodesets=nodesets))
+                                   vin=vin, load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps, start=start))
     return deck
 
 
 def solve_nominal(spice, folder, code, temp, vin, iload):
     """VOUT at one condition of a nominal run, from a fresh circuit for each start point until Newton converges.
     A nominal run has no mismatch to keep, so the circuit may be loaded again."""
+    where = f"{temp} C, {vin} V, {iload * 1e3:g} mA"
     for variant in range(len(NODESETS)):
-        spice.command("remcirc")
-        spice.command(f"source {write_deck(folder, variant, vin)}")
-        set_condition(spice, temp, vin, iload)
-        set_code(spice, code)
+        load(spice, folder, variant, code, temp, vin, iload)
         try:
             spice.operating_point()
-            return vout(spice)
         except SimulationError as error:
-            print(f"note: {temp} C, {vin} V, {iload * 1e3:g} mA, start point {variant}: {error}")
-    raise SimulationError(f"no start point converged at {temp} C, {vin} V, {iload * 1e3:g} mA")
+            print(f"note: {where}, start point {variant}: {error}")
+            continue
+        SOLVED.setdefault((vin, iload), set()).add(temp)
+        return vout(spice)
+
+    # Newton along a temperature sweep from a temperature that converged, which is still an operating point
+    # and not a transient. The extracted core needed this at ff_hot, 27 C, 2.5 V and 1 mA.
+    for start in sorted(SOLVED.get((vin, iload), set()) - {temp}, key=lambda other: abs(other - temp)):
+        load(spice, folder, 0, code, start, vin, iload)
+        try:
+            lines = spice.command(f"dc temp {start} {temp} {1 if temp > start else -1}")
+        except SimulationError as error:
+            print(f"note: {where}, sweep from {start} C: {error}")
+            continue
+        if any("Transient op" in line for line in lines):
+            print(f"note: {where}, sweep from {start} C: the first point fell back to a transient")
+            continue
+        print(f"note: {where}: reached along a temperature sweep from {start} C")
+        return float(spice.reading(f"v(vout)[{abs(temp - start)}]").split("=")[1])
+    raise SimulationError(f"no start point converged at {where}")
+
+
+def load(spice, folder, variant, code, temp, vin, iload):
+    spice.command("remcirc")
+    spice.command(f"source {write_deck(folder, variant, vin)}")
+    set_condition(spice, temp, vin, iload)
+    set_code(spice, code)
 
 
 def trim(spice, table):

@@ -106,23 +106,3 @@ C {lab_pin.sym} 1520 180 0 1 {name=l55 lab=GND}
 C {lab_pin.sym} 1520 150 0 1 {name=l56 lab=GND}
 T {EAOUT pull-down, 0.3u/8u, about 10 nA: brings EAOUT low
 while the kick lifts NB, so the buffer turns MP on} 1560 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l57 lab=GATE}
-C {lab_pin.sym} 2100 -270 0 1 {name=l58 lab=GND}
-T {wire-load estimate, route to the pass device} 2160 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -180 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -210 0 1 {name=l59 lab=EAOUT}
-C {lab_pin.sym} 2100 -150 0 1 {name=l60 lab=GND}
-T {wire-load estimate, EAOUT} 2160 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -60 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -90 0 1 {name=l61 lab=MIRROR}
-C {lab_pin.sym} 2100 -30 0 1 {name=l62 lab=GND}
-T {wire-load estimate, MIRROR} 2160 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 60 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 30 0 1 {name=l63 lab=ISNS}
-C {lab_pin.sym} 2100 90 0 1 {name=l64 lab=GND}
-T {wire-load estimate, ISNS} 2160 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 180 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 150 0 1 {name=l65 lab=LIMIT}
-C {lab_pin.sym} 2100 210 0 1 {name=l66 lab=GND}
-T {wire-load estimate, LIMIT} 2160 160 0 0 0.25 0.25 {}

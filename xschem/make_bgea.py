@@ -20,8 +20,7 @@ PINS = {
 }
 SYMBOLS = {"nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
            "npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym",
-           "rhigh": "sg13g2_pr/rhigh.sym", "cmim": "sg13g2_pr/cap_cmim.sym",
-           "cpara": "sg13g2_pr/cap_cpara.sym"}
+           "rhigh": "sg13g2_pr/rhigh.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 
 lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 label_count = 0
@@ -33,7 +32,7 @@ def text(x, y, words, size=0.25):
 
 def place(kind, name, x, y, nets, attrs):
     symbol = SYMBOLS[kind]
-    pins = PINS["two"] if kind in ("rppd", "rhigh", "cmim", "cpara") else PINS[kind]
+    pins = PINS["two"] if kind in ("rppd", "rhigh", "cmim") else PINS[kind]
     lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {attrs}}}")
     for pin, net in nets.items():
         dx, dy = pins[pin]
@@ -146,12 +145,5 @@ text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on 
 place("cmim", "CC", x0, -100, {"P": "X", "M": "VSNS"}, "model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X")
 text(x0 + 240, -200, "C_EA 38 fF drawn")
 place("cmim", "CEA", x0 + 240, -100, {"P": "EAOUT", "M": "GND"}, "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X")
-
-# wire loads
-text(x0, 20, "Wire-load estimates (cparasitic), removed once the core is drawn")
-for index, (net, value) in enumerate([("EAOUT", "10f"), ("PB", "10f"), ("X", "20f"), ("Y", "10f"), ("NC", "10f"),
-                                      ("VFB", "20f"), ("E1", "10f"), ("VE", "10f"), ("NB", "5f")]):
-    place("cpara", f"CW_{net}", x0 + 100 * index, 120, {"P": net, "M": "GND"},
-          f"model=cparasitic C={value} spiceprefix=X")
 
 Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/ldo_bgea.sch").write_text("\n".join(lines) + "\n")

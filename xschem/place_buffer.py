@@ -46,13 +46,6 @@ two("sg13g2_pr/rhigh.sym", "RLIM", 1500, -150, "w=1e-6 l=150e-6 model=rhigh body
 mos("nmos", "MNB", 1500, 150, "0.3u", "8u", 1, "EAOUT", "NB", "GND", "GND",
     "EAOUT pull-down, 0.3u/8u, about 10 nA: brings EAOUT low\nwhile the kick lifts NB, so the buffer turns MP on")
 
-# wire loads
-caps = [("CW1", "GATE", "20f", "route to the pass device"), ("CW2", "EAOUT", "5f", "EAOUT"),
-        ("CW3", "MIRROR", "5f", "MIRROR"), ("CW4", "ISNS", "5f", "ISNS"), ("CW5", "LIMIT", "5f", "LIMIT")]
-for i, (n, net, c, what) in enumerate(caps):
-    two("sg13g2_pr/cap_cpara.sym", n, 2100, -300 + 120 * i, f"model=cparasitic C={c} spiceprefix=X", net, "GND",
-        f"wire-load estimate, {what}")
-
 out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
        "T {Typed out by xschem/place_buffer.py. Adaptive-impedance buffer. MI takes the EA's signal against VIN and sinks it from GATE through MN1 and MN2,"
        "\nwhile the diode MD returns it, so MP runs as a 500:1 mirror of MD and GATE sees about 1/gm."

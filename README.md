@@ -35,9 +35,10 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 ## Results
 
 All figures below come from the schematic (every leaf block simulated as transistors with estimated
-wire loads, nothing extracted), printed by `signoff run signoff/ldo.toml` as `make check` runs it, at the
-corners tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C,
-bcs). That run ends SIGNOFF OPEN: every row is met except the model row, which is not built yet.
+wire loads, nothing extracted), printed by `signoff run signoff/ldo.toml` as `make check` ran it before
+the regulator benches took the drawn core from its extraction, at the corners tt (2.5 V, 27 C), ss_cold
+(ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C, bcs). That run ended SIGNOFF
+OPEN: every row was met except the model row, which is not built yet.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -116,9 +117,9 @@ are `make records`; their results are the small tables under `records/`.
 | `spice/` | the hand-written levels above them, one a file: ldo_core, ldo_loop and ldo |
 | `benches/` | the ngspice testbenches of the sign-off rows, and the trim bench |
 | `benches/blocks/` | block benches, run by the recorded make targets and while designing |
-| `layout/` | the drawing script of the core, its configuration, and our own LU.b and wide-metal check |
+| `layout/` | the drawing script of the core, its picture, and our own LU.b and wide-metal check |
 | `ldo_trim/` | the production trim (numpy) and the generator of its step table |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the regulator and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the trim, the rule check and the record summaries, with their cases, and the planted faults |
 | `tools/` | the record runner and its summary of the crossings and of the 300-sample trim |
 | `doc/` | the design review and the design failures |
