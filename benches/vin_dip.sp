@@ -1,20 +1,25 @@
-LDO VIN dip from 3.3 to 1.5 V and back, 1 us edges, no load
+LDO VIN dip from 3.3 V and back, 1 us edges, 50 us low, no load
 .include "../spice/ldo.spice"
 .include "board.spice"
+.param vdip=1.5
 
-Vsup vsup 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 1.5 70u 1.5 71u 3.3)
+Vsup vsup 0 dc 3.3 pwl(0 3.3 20u 3.3 21u {vdip} 70u {vdip} 71u 3.3)
 xboard vsup vin vout board esr=0.05
 xdut vin vout 0 vin vin 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
 .nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.hold)=3.3
 
+* The error is read 300 us after VIN returns, against the operating point at 3.3 V
 .control
-tran 20n 300u
+tran 20n 372u
+meas tran vout_op_v find v(vout) at=0
 meas tran vout_peak_v max v(vout)
 meas tran supply_peak_a min i(vsup)
+meas tran after_v find v(vout) at=371u
 let supply_peak_ma = -1000*supply_peak_a
-print vout_peak_v supply_peak_ma
+let error_pct = 100*abs(after_v - vout_op_v)/vout_op_v
+print vout_peak_v supply_peak_ma error_pct
 
 * Largest collector-emitter voltage of the Brokaw pair
 let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
