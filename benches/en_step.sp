@@ -12,7 +12,7 @@ xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
 xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.hold)=3.3
+.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.hold)=3.3 v(xwarm.xloop.xcore.xbgea.x)=1.0 v(xwarm.xloop.xcore.xbgea.nc)=1.8 v(xwarm.xloop.xcore.xbgea.e1)=0.47
 .nodeset v(vout_cold)=0 v(xcold.xloop.vfb)=0 v(xcold.xloop.hold)=0 v(xcold.xloop.gate)=3.3
 
 .control

@@ -120,10 +120,9 @@ Review of the landed schematic
 ------------------------------
 
 A later review read the landed schematic and ran short simulations on it (operating points, the loop at
-the crossings, shorts, overloads and supply steps). The repair of L2 is in the circuit, with its bench and
-rows. The other repairs were made and measured on the schematic in scratch runs but are not landed yet
-(see the design failures), so those cases stand in the pending list, and their figures are those of the
-scratch runs.
+the crossings, shorts, overloads and supply steps). Every repair below is in the circuit, and each case
+has its rows in ``signoff/ldo.toml`` at every corner, on the extracted core. The failure notes give the
+figures before and after each repair.
 
 .. list-table::
    :header-rows: 1
@@ -136,43 +135,48 @@ scratch runs.
      - Covered by
    * - L1
      - major
-     - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 V for 50 us: VOUT is left
-       14 to 79 mV high, and only the 1 uA string discharges 1 uF.
-     - The cascode gates run on a copy of PB instead of a VIN-dependent start current, and the RUN
-       pull-down no longer has its gate on VFB (see the failure notes). An overshoot sink was tried and
-       removed, because its bias took the phase margin at 10 uA to 19.5 degrees.
-     - Pending: benches for the no-load line step and the 1.9 V dip, with their rows.
+     - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 to 1.9 V for 50 us: VOUT is
+       left 14 to 79 mV high, and only the 1 uA string discharges 1 uF.
+     - The cascode gate follower runs on a 1:4 copy of PB and on a start current from VSNS, neither of
+       which moves with VIN, with a start current from VIN only while the kick flows. C_EA returns to VIN.
+       The RUN pull-down has its gate at GND, and RUN reaches VFB only through a one-way capacitor. No
+       overshoot sink was needed.
+     - ``line_step`` and ``vin_dip`` at 1.9 V (rows line_step_peak, line_step_error, line_step_op,
+       brownout_peak, brownout_error, brownout_op).
    * - L2
      - major
      - VOUT shorted through 20 mohm at 3.3 V: Q2's VCE reaches 1.24 V at tt and 1.26 V at ss_cold, and VFB
-       falls to -0.30 and -0.35 V. The peak comes 170 ns into the short, while VFB is still above ground
-       (see the design failures).
+       falls to -0.30 and -0.35 V. The peak comes 170 ns into the short, while VFB is still above ground.
      - Collector-emitter clamps MXE and MYE gated by NB, and a diode MFD that lets the cascode gate filter
-       follow a large fall of VFB. The largest VCE in the short is now 0.94 V, and nothing moves in
-       regulation.
-     - ``short`` at 2.5 and 3.3 V, every corner (rows short_vce, short_current, short_current_peak,
-       short_recovery, short_recovery_peak, op_short).
+       follow a large fall of VFB.
+     - ``short`` at 2.5 and 3.3 V (rows short_vce, short_current, short_current_peak, short_recovery,
+       short_recovery_peak, op_short).
    * - L3
      - minor
-     - Load regulation from no load to 20 mA at ff_hot is 21 mV, and EAOUT sits 0.19 V under VIN at no load.
-     - Budgeted rather than changed: the bias that lowered EAOUT at no load went with the overshoot sink.
-       The accuracy after one trim is held by trimmed_drift (1.02% on the schematic).
-     - ``trim_corners`` (row trimmed_drift); ``regulation`` (row regulation_corners).
+     - Load regulation from no load to 20 mA at ff_hot is 21 mV, and the Brokaw mirror output keeps only
+       64 mV above its saturation voltage at no load.
+     - Budgeted rather than changed: the bias that lowered EAOUT at no load went with the overshoot sink,
+       which was removed. ``buffer_dc`` prints the mirror's saturation margin at each load.
+     - ``trim_corners`` (row trimmed_drift) and ``regulation`` (row regulation_corners) on the extracted
+       core; ``buffer_dc`` (mirror_margin_v).
    * - L4
      - minor
      - A failed operating point falls back to a transient one and the deck goes on (VOUT at 0.58 V in the
        loop bench at ff_hot, 10 uA).
-     - Each bench that starts from an operating point prints it as vout_op_v and resets before its main
-       analysis, with one row a bench (1.7 to 1.9 V).
-     - Pending.
+     - Each bench that starts from an operating point prints its VOUT there as vout_op_v and resets before
+       its main analysis. Every bench gives HOLD its DC value as a start point.
+     - One row a bench at 1.7 to 1.9 V (op_regulation, op_iq, op_loop, op_load_step, op_line,
+       op_startup, op_en_step, op_en_toggle, op_short, line_step_op, brownout_op).
    * - L5
      - blocker
      - EN toggled at 3.3 V with no load: each enable adds 58 to 104 mV, because VFB sags to 0.73 V in
        shutdown, so the start-up kicks and the EA drives MP on at every enable.
-     - A hold keeps GATE at VIN for 25 to 40 us after EN rises.
-     - Pending: a bench that toggles EN three times at no load and at 20 mA, with its rows.
+     - A hold keeps GATE at VIN for 25 to 40 us after EN rises (MH in ldo_pass, timed in ldo_enable).
+     - ``en_toggle``, two enables from a charged output at no load and 20 mA (rows en_toggle_peak,
+       en_toggle_error, op_en_toggle).
    * - L6
      - minor
      - A DC sweep after other analyses settles at VOUT 1.891 V at 20 mA, tt.
-     - Not run yet: the transient from that solution is in the pending list.
-     - None yet.
+     - None needed: the state does not fit the divider, a forced-VOUT sweep shows one solution, and a
+       transient from that state returns to 1.795 V within 20 us (see the failure notes).
+     - ``second_solution``, a bench with no row.

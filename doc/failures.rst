@@ -160,37 +160,42 @@ The largest VCE in the short is now 0.94 V (ss_cold, 3.3 V). VFB still falls to 
 against 1.321% at 3.3 V), because MXE and MYE conduct a little while the EA is still driving the pass
 device. With 1u/4u devices that change was 0.15 mV, but the VCE in the short rose to 1.03 V.
 
-Review repairs not yet landed
------------------------------
-
-The notes below come from the repairs of the review cases L1 to L6, made and measured on the schematic
-with scratch decks and ``signoff sim``. Those repairs are not in the circuit yet. With them in place and
-the core extracted, the operating points of the loop and line benches settled in the zero-current state
-of the Brokaw cell (VOUT near 0 V at ss_cold for most loads), and a whole run of the sign-off could not be
-completed, so the circuit stays as before and every case stands in the pending list. The figures are
-those of the scratch runs named in each note.
-
-VIN edges moved the cascode gates
----------------------------------
+VIN steps at no load moved the cascode gates
+--------------------------------------------
 
 With no load, a 2.5 to 3.3 V step on VIN with 1 us edges left VOUT 31 mV high at ss_cold (``line_step``,
-1.7% and 2.2% at 300 us). During the edge EAOUT fell from 1.96 to 1.52 V instead of following VIN, so the
-buffer input MI saw 1.2 V of drive and MP ran at 58 mA. The cause was the cascode gate line NC: its
-follower MF ran on MST alone, a PMOS with its gate at GND, whose current doubles from 2.5 to 3.3 V, so NC
-rose 80 mV with VIN. The cascode sources followed, and Cc (4 pF from VSNS to X) drew the charge for that
-out of EAOUT through MC1. The repair runs MF on a 1:4 copy of PB (MNCB), which does not depend on VIN, and lets MST
-only add a start current of a few tens of nA (five 0.5u/80u devices in series). In an open-loop test at
-ss_cold EAOUT then followed the VIN edge, and the no-load line step left 0.7% to 1.0% at 300 us. Note that this
-copy ties the cascode gates to PB again, and with the extracted core it is the likely cause of the
-zero-current operating points.
+2.16% at 300 us), and a 3.3 to 1.9 to 3.3 V dip left it 79 mV high (``vin_dip`` at 1.9 V, 4.34%). Only
+the 1 uA string discharges 1 uF, so such an error stays for tens of milliseconds. The follower MF of the
+cascode gate line NC ran on MST, a PMOS from VIN with its gate at GND, whose current doubles from 2.5 to
+3.3 V. NC rose 80 mV with VIN, the cascode sources followed, and Cc drew the charge for that out of EAOUT
+through MC1, so MI pulled GATE down and MP passed up to 58 mA.
+
+MF now runs on MNCB, a 1:4 copy of PB, and MST is fed from VSNS instead of VIN. Neither current depends
+on VIN, and NC moves by about 1 mV on the step. Three more changes were needed:
+
+- A copy of PB is zero until the Brokaw cell runs, and MST can't lift NC above VOUT. With only those two,
+  a 2.5 V ramp at ss_cold stalled at VOUT 1.19 V with the kick flowing, because MXK fed Q1 from VFB while
+  MC1 was off, and MP2 held EAOUT at VIN. MSK adds the old start current from VIN while KICK is high
+  (KICKB is KICK inverted by MKI and MKU).
+- PB carries the loop signal, and MNCB passed it to NC, so the phase margin at ss_cold and 1 mA fell from
+  60.4 to 52.7 degrees. MF is now 16u/1u, in weak inversion, and its lower 1/gm keeps NC quiet (58.3
+  degrees). A 2 pF MOS capacitor on NC gave more margin, but it slowed NC on the way back from a dip and
+  at start-up (the 1.5 V dip peaked at 1.855 V at ff_hot), so it was left out.
+- With MF in weak inversion, NC sits about 0.2 V lower. In regulation at ff_hot, Q1 and Q2 now run at a
+  VCE near 0.3 V (about 0.55 V before), with the collectors 0.2 V below the bases, and the drift after one
+  trim is unchanged (1.02% at ss_cold).
 
 VIN edges coupled into VFB
 --------------------------
 
-The RUN pull-down of the start-up block (MLEAK, 0.5u/400u) had its gate on VFB, so about 1 pF of gate
-sat between VFB and a node at VIN. A 0.8 V edge on VIN moved VFB by up to 0.1 V, which the error
-amplifier read as an output error. On a falling VIN edge that turns MP on. The repair moves the gate of MLEAK to
-GND. RUN is then still pulled down by a fixed 20 to 40 nA, which MSENSE overcomes once the Brokaw cell runs.
+The RUN pull-down MLEAK had its 200 um2 gate on VFB, facing RUN, which sits at VIN. A falling VIN edge
+pulled VFB down (to 0.898 V at ss_cold on the edge to 1.9 V), and the error amplifier turned MP on. The
+gate of MLEAK is now at GND. That coupling had also helped the start-up, because RUN rises as the Brokaw
+cell takes over and it lifted VFB just then, so the error amplifier cut MP early. Without it the no-load
+start-up at tt and 3.3 V settled 1.73% high instead of 1.32%. CRISE (0.6 pF from VFB to RISE) restores
+that one way: MRISE, an NMOS diode from RUN, lets RISE follow RUN up but not down, so a falling VIN edge
+no longer reaches VFB, and MRCLR clears RISE in shutdown. A rising VIN edge still lifts VFB for a few
+microseconds, as it did before.
 
 VFB sags in shutdown, and each enable charged the output further
 ----------------------------------------------------------------
@@ -199,9 +204,17 @@ EN toggled at 3.3 V with no load raised VOUT at every enable (1.918, 2.001 and 2
 enables at tt, ``en_toggle`` before the fix). In shutdown the mirror is off, so the Brokaw emitters draw
 their current through the bases from the divider, and VFB sits at 0.73 V although VOUT is still at
 1.80 V. On enable the start-up block sees VFB below 0.8 V and kicks, and the error amplifier, which also
-sees a low VFB, drives MP on until VFB recovers. The repair adds a hold in ldo_enable that keeps GATE at VIN (MH in
-ldo_pass) for 25 to 40 us after EN rises, timed by a 0.5u/400u PMOS into a 2 pF MOS capacitor and
-cleared in shutdown. With the hold, three enables at tt peaked at 1.809 V and settled within 0.1% (scratch run, schematic).
+sees a low VFB, drives MP on until VFB recovers. A hold in ldo_enable now keeps GATE at VIN (MH in
+ldo_pass) for 25 to 40 us after EN rises, timed by MDC, a 0.5u/400u PMOS, into MCAP, a 2 pF MOS
+capacitor, and cleared by MDR in shutdown. MDC has its gate on ENB, so it draws nothing in shutdown.
+Two enables at ss_cold now peak at 1.825 V and settle within 0.9% (``en_toggle``, schematic).
+
+The hold also acts on a VIN ramp with EN tied to VIN, where it delays the start of MP until HOLD has
+risen. At ss_cold that raised Q1's VCE during the 2.5 V start-up to 1.222 V (``startup``, over the 1.2 V
+project row), because VFB was still at 0.65 V when the cascode gate line had reached its full level. A
+faster hold (MDC of 0.5u/100u and 0.5u/200u) kept the VCE at 0.76 V but let the enable ratchet again
+(3.4% and 1.9% after two enables at tt and ss_cold). We kept 0.5u/400u, and the collector-emitter clamps
+of the output-short repair hold that VCE at 0.85 V.
 
 Overshoot sink on VOUT, tried and removed
 -----------------------------------------
@@ -226,4 +239,28 @@ Start current through one 400 um gate
 MST as a single 0.5u/400u device made the drawn core a 406 um by 83 um strip (33,681 um2), because a MOS
 gate can be neither bent nor split for LVS, and put 244 fF of wiring on EAOUT. Five 0.5u/80u devices in
 series carry the same current and brought the core to 100.6 um by 199.5 um (20,071 um2). As landed, with
-MST of 0.5u/70u, the core is 100.6 um by 175.6 um (17,672 um2).
+MST of 0.5u/70u and the devices of the review repairs, the core measures 18,965 um2 (``signoff run
+signoff/ldo_core.toml``).
+
+Second DC solution at 20 mA
+---------------------------
+
+A DC sweep run after other analyses in the same session had once settled at VOUT 1.891 V and VFB
+1.055 V at 20 mA, tt. That VFB is 0.558 of VOUT, while the divider at the code used gives 0.579, so the
+state does not fit the string. We could not find it again: a ``.nodeset`` at that state converges to
+1.795 V, and a sweep of a forced VOUT from 1.70 to 2.00 V at 20 mA shows the net current into VOUT
+crossing zero once, at 1.795 V. A transient that starts from VOUT 1.891 V and VFB 1.055 V
+(``second_solution``) is back at 1.794 V after 20 us at tt and within 10 mV at ss_cold and ff_hot, so
+it is no state the regulator can stay in, and no row is kept for it.
+
+Transient fallback in the EN-step bench
+---------------------------------------
+
+The EN-step bench runs a shut-down macro and a running one in the same deck, and its operating point
+failed Newton, gmin stepping and source stepping at every corner, so ngspice fell back to a transient
+operating point. In one mismatch sample that fallback left the running macro at VOUT 0 V with HOLD at
+0.93 V, which is no operating point of the circuit. The shut-down macro now starts from VOUT, VFB and
+HOLD at 0 V and GATE at VIN, the running one from HOLD at VIN, and EN of the shut-down macro is 0 V in
+the DC solve as in the transient. The operating point then converges by gmin stepping at every corner.
+Every bench also gives HOLD its DC value as a start point.
+

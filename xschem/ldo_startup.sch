@@ -74,11 +74,11 @@ C {lab_pin.sym} 1220 -150 0 1 {name=l36 lab=VIN}
 T {Brokaw sense, 16u/1u in 2 fingers: one quarter of the 64u/1u PB diode, 0.25 uA at nominal} 1260 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MLEAK l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=RUN}
-C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=GND}
+C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=VFB}
 C {lab_pin.sym} 1220 30 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=VIN}
-T {RUN pull-down, 0.5u/400u, gate at GND: a fixed pull that MSENSE overcomes once the Brokaw cell runs,
-so a dead core is kicked again. On VFB its 200 um2 gate coupled VIN edges into the loop.} 1260 -20 0 0 0.25 0.25 {}
+T {RUN pull-down, 0.5u/400u: 11 nA in regulation (tt, 2.5 V),
+strong once VFB is low, so a dead core with VFB low is kicked again} 1260 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 150 0 0 {name=MRESET l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l41 lab=RUN}
 C {lab_pin.sym} 1180 150 0 0 {name=l42 lab=ENB}
@@ -99,19 +99,3 @@ C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CW2 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 300 120 0 1 {name=l47 lab=RUN}
 C {lab_pin.sym} 300 180 0 1 {name=l48 lab=GND}
 T {wire-load estimates: KICK to the Brokaw block, RUN local} 330 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MRISE l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l57 lab=RUN}
-C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=RUN}
-C {lab_pin.sym} 1220 330 0 1 {name=l59 lab=RISE}
-C {lab_pin.sym} 1220 300 0 1 {name=l60 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CRISE model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 1 {name=l61 lab=VFB}
-C {lab_pin.sym} 1500 330 0 1 {name=l62 lab=RISE}
-T {RUN rising, one way into VFB: CRISE, 0.6 pF, lifts VFB as the Brokaw cell takes over, so the error amplifier
-cuts MP before VOUT arrives. MRISE blocks a falling VIN edge, which would pull VFB down and turn MP on.} 1560 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 450 0 0 {name=MRCLR l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 420 0 1 {name=l63 lab=RISE}
-C {lab_pin.sym} 1180 450 0 0 {name=l64 lab=ENB}
-C {lab_pin.sym} 1220 480 0 1 {name=l65 lab=GND}
-C {lab_pin.sym} 1220 450 0 1 {name=l66 lab=GND}
-T {shutdown clears RISE, so the next enable lifts VFB again} 1260 430 0 0 0.25 0.25 {}

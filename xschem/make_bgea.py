@@ -99,22 +99,13 @@ text(x0 + 480, -760, "Bias leg: 1:4 copy of PB (0.25 uA) into the NB diode")
 pmos("MP3", x0 + 480, -700, "NB", "PB", "VIN", "16u", "1u", 2)
 nmos("MN1", x0 + 480, -400, "NB", "NB", "GND", "2u", "2u")
 
-# cascode gate: a PMOS follower of the filtered VFB, fed by currents that do not move with VIN
+# cascode gate: a PMOS follower of the filtered VFB, fed by an EN-gated start current
 x1 = 1000
-text(x1, -880, "Cascode gate NC = VFBF + VSG(MF). MF runs on MNCB, a 1:4 copy of PB (0.25 uA). Neither that nor MST moves with VIN,")
-text(x1, -850, "so a VIN edge leaves NC, X and Cc alone. MST, fed from VSNS while EN is high, biases NC whenever the output is")
-text(x1, -820, "charged, so a re-enable never waits for PB. While the kick flows, MSK adds a start current from VIN (KICKB low),")
-text(x1, -790, "so MC1 can pull EAOUT down before VOUT is up.")
-pmos("MSW", x1, -650, "SW", "ENB", "VSNS", "0.5u", "0.5u", 1, "VSNS")
-pmos("MST", x1, -500, "NC", "GND", "SW", "0.5u", "70u", 1, "VSNS")
-pmos("MNCB", x1 + 120, -500, "NC", "PB", "VIN", "16u", "1u", 2)
-pmos("MSK", x1 + 240, -650, "NC", "KICKB", "VIN", "0.5u", "70u")
-text(x1 + 300, -690, "start current, 0.5u/70u, as the old MST")
-pmos("MKU", x1 + 480, -650, "KICKB", "GND", "VIN", "0.5u", "50u")
-nmos("MKI", x1 + 480, -560, "KICKB", "KICK", "GND", "0.5u", "1u")
-text(x1 + 540, -600, "KICK inverted: MKU holds KICKB at VIN, MKI pulls it down during the kick")
-text(x1 + 60, -410, "MF 16u/1u, in weak inversion: PB carries the loop signal into MNCB, and a low 1/gm keeps it off NC")
-pmos("MF", x1, -350, "GND", "VFBF", "NC", "16u", "1u", 1, "NC")
+text(x1, -760, "Cascode gate NC = VFBF + VSG(MF). MF tracks the cascode VGS within 60 mV at every corner.")
+text(x1, -730, "Its 0.25 uA comes from MST, not from PB, so NC carries no signal and the re-enable cannot stick at zero.")
+pmos("MSW", x1, -650, "SW", "ENB", "VIN", "0.5u", "0.5u")
+pmos("MST", x1, -500, "NC", "GND", "SW", "0.5u", "70u")
+pmos("MF", x1, -350, "GND", "VFBF", "NC", "2u", "2u", 1, "NC")
 text(x1 + 240, -520, "VFB low-pass, 4.3 MOhm and 2 pF (20 kHz): keeps the loop signal off the cascode gates")
 for bar in range(10):
     top = "VFB" if bar == 0 else f"RFN{bar}"
@@ -152,7 +143,7 @@ nmos("MFD", x2 + 480, 330, "VFBF", "VFBF", "VFB", "2u", "0.5u")
 # compensation
 text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on VSNS)")
 place("cmim", "CC", x0, -100, {"P": "X", "M": "VSNS"}, "model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X")
-text(x0 + 240, -230, "C_EA 38 fF drawn, to VIN: the same for the loop, and EAOUT follows a VIN edge as MI's source does")
-place("cmim", "CEA", x0 + 240, -100, {"P": "EAOUT", "M": "VIN"}, "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X")
+text(x0 + 240, -200, "C_EA 38 fF drawn")
+place("cmim", "CEA", x0 + 240, -100, {"P": "EAOUT", "M": "GND"}, "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X")
 
 Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/ldo_bgea.sch").write_text("\n".join(lines) + "\n")
