@@ -6,14 +6,13 @@ LDO EN steps at 3.3 V, from VOUT of 0 and of 1.8 V
 Vsup vsup 0 dc 3.3
 xcold_board vsup vin_cold vout_cold board esr=0.05
 xwarm_board vsup vin_warm vout_warm board esr=0.05
-Ven_cold en_cold 0 dc 0 pwl(0 0 20u 0 21u 3.3)
+Ven_cold en_cold 0 dc 3.3 pwl(0 0 20u 0 21u 3.3)
 Ven_warm en_warm 0 dc 3.3 pwl(0 3.3 20u 3.3 21u 0 220u 0 221u 3.3)
 xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
 xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.hold)=3.3 v(xwarm.xloop.xcore.xbgea.x)=1.0 v(xwarm.xloop.xcore.xbgea.nc)=1.8 v(xwarm.xloop.xcore.xbgea.e1)=0.47
-.nodeset v(vout_cold)=0 v(xcold.xloop.vfb)=0 v(xcold.xloop.hold)=0 v(xcold.xloop.gate)=3.3
+.nodeset v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0
 
 .control
 tran 100n 500u

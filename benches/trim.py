@@ -39,7 +39,7 @@ Cout vout nesr 1u
 Resr nesr 0 0.05
 Rload vout 0 {load_ohm}
 * Newton needs a start near regulation
-.nodeset {start} v(xdut.xloop.hold)={vin}
+.nodeset {start}
 .end
 """
 

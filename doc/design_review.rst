@@ -120,9 +120,11 @@ Review of the landed schematic
 ------------------------------
 
 A later review read the landed schematic and ran short simulations on it (operating points, the loop at
-the crossings, shorts, overloads and supply steps). Every repair below is in the circuit, and each case
-has its rows in ``signoff/ldo.toml`` at every corner, on the extracted core. The failure notes give the
-figures before and after each repair.
+the crossings, shorts, overloads and supply steps). Each case has its rows in ``signoff/ldo.toml`` at
+every corner, run on the extracted core. The repairs of L1, L2 and L5 met their rows on the schematic
+but were taken back, because on the extracted core the L1 repair stalled the start-up and the L2 and L5
+repairs stopped operating points from converging (see the design failures). Those cases stay open in
+the pending list with the figures of the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -137,18 +139,18 @@ figures before and after each repair.
      - major
      - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 to 1.9 V for 50 us: VOUT is
        left 14 to 79 mV high, and only the 1 uA string discharges 1 uF.
-     - The cascode gate follower runs on a 1:4 copy of PB and on a start current from VSNS, neither of
-       which moves with VIN, with a start current from VIN only while the kick flows. C_EA returns to VIN.
-       The RUN pull-down has its gate at GND, and RUN reaches VFB only through a one-way capacitor. No
-       overshoot sink was needed.
+     - Open. Tried: the cascode gate follower on a 1:4 copy of PB and a start current from VSNS, C_EA to
+       VIN, and the RUN pull-down off VFB (errors of 0.06% and 0.18% on the schematic); taken back because
+       the start-up stalled near 1.1 V on the extracted core.
      - ``line_step`` and ``vin_dip`` at 1.9 V (rows line_step_peak, line_step_error, line_step_op,
        brownout_peak, brownout_error, brownout_op).
    * - L2
      - major
      - VOUT shorted through 20 mohm at 3.3 V: Q2's VCE reaches 1.24 V at tt and 1.26 V at ss_cold, and VFB
        falls to -0.30 and -0.35 V. The peak comes 170 ns into the short, while VFB is still above ground.
-     - Collector-emitter clamps MXE and MYE gated by NB, and a diode MFD that lets the cascode gate filter
-       follow a large fall of VFB.
+     - Open. Tried: collector-emitter clamps MXE and MYE gated by NB, and a diode MFD from the cascode
+       gate filter to VFB (0.94 V on the schematic, 1.208 V on the extracted core); taken back with the
+       enable hold.
      - ``short`` at 2.5 and 3.3 V (rows short_vce, short_current, short_current_peak, short_recovery,
        short_recovery_peak, op_short).
    * - L3
@@ -164,14 +166,15 @@ figures before and after each repair.
      - A failed operating point falls back to a transient one and the deck goes on (VOUT at 0.58 V in the
        loop bench at ff_hot, 10 uA).
      - Each bench that starts from an operating point prints its VOUT there as vout_op_v and resets before
-       its main analysis. Every bench gives HOLD its DC value as a start point.
+       its main analysis.
      - One row a bench at 1.7 to 1.9 V (op_regulation, op_iq, op_loop, op_load_step, op_line,
        op_startup, op_en_step, op_en_toggle, op_short, line_step_op, brownout_op).
    * - L5
      - blocker
      - EN toggled at 3.3 V with no load: each enable adds 58 to 104 mV, because VFB sags to 0.73 V in
        shutdown, so the start-up kicks and the EA drives MP on at every enable.
-     - A hold keeps GATE at VIN for 25 to 40 us after EN rises (MH in ldo_pass, timed in ldo_enable).
+     - Open. Tried: a hold that keeps GATE at VIN for 25 to 40 us after EN rises (1.825 V and 0.9% on the
+       schematic); taken back because it stopped operating points of the extracted core from converging.
      - ``en_toggle``, two enables from a charged output at no load and 20 mA (rows en_toggle_peak,
        en_toggle_error, op_en_toggle).
    * - L6

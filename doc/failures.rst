@@ -160,6 +160,11 @@ The largest VCE in the short is now 0.94 V (ss_cold, 3.3 V). VFB still falls to 
 against 1.321% at 3.3 V), because MXE and MYE conduct a little while the EA is still driving the pass
 device. With 1u/4u devices that change was 0.15 mV, but the VCE in the short rose to 1.03 V.
 
+These figures are the schematic's. On the extracted core the largest VCE was still 1.208 V (ss_cold,
+2.5 V), and with the clamps and the enable hold in the circuit several operating points on the extracted
+core stopped converging (see the notes on the extracted core below). The clamps were taken back with the
+hold, and case L2 stays open with its rows.
+
 VIN steps at no load moved the cascode gates
 --------------------------------------------
 
@@ -170,32 +175,39 @@ cascode gate line NC ran on MST, a PMOS from VIN with its gate at GND, whose cur
 3.3 V. NC rose 80 mV with VIN, the cascode sources followed, and Cc drew the charge for that out of EAOUT
 through MC1, so MI pulled GATE down and MP passed up to 58 mA.
 
-MF now runs on MNCB, a 1:4 copy of PB, and MST is fed from VSNS instead of VIN. Neither current depends
-on VIN, and NC moves by about 1 mV on the step. Three more changes were needed:
+The repair below met every row of the case on the schematic at the three corners (line-step error
+0.061% at worst, brown-out error 0.18%), but it is not in the circuit. On the extracted core the no-load
+and 20 mA start-ups stalled with VOUT near 1.07 to 1.10 V at every corner (``startup``, settling error 38
+to 44%), three of ten mismatch samples at tt did the same, and the output short at ss_cold and 3.3 V did
+not recover (39.6% at 300 us), all in one run of ``signoff run signoff/ldo.toml``. The start-up of the
+repaired cascode bias depends on a current copied from PB, and the wiring of the drawn core is enough to
+leave it stuck. The repair was taken back, and case L1 stays open with its rows.
+
+In the repair, MF ran on MNCB, a 1:4 copy of PB, and MST was fed from VSNS instead of VIN. Neither
+current depends on VIN, and NC moved by about 1 mV on the step. Three more changes were needed:
 
 - A copy of PB is zero until the Brokaw cell runs, and MST can't lift NC above VOUT. With only those two,
   a 2.5 V ramp at ss_cold stalled at VOUT 1.19 V with the kick flowing, because MXK fed Q1 from VFB while
-  MC1 was off, and MP2 held EAOUT at VIN. MSK adds the old start current from VIN while KICK is high
-  (KICKB is KICK inverted by MKI and MKU).
+  MC1 was off, and MP2 held EAOUT at VIN. MSK added the old start current from VIN while KICK was high
+  (KICKB was KICK inverted by MKI and MKU). On the schematic that was enough, and on the extracted core
+  it was not.
 - PB carries the loop signal, and MNCB passed it to NC, so the phase margin at ss_cold and 1 mA fell from
-  60.4 to 52.7 degrees. MF is now 16u/1u, in weak inversion, and its lower 1/gm keeps NC quiet (58.3
+  60.4 to 52.7 degrees. MF became 16u/1u, in weak inversion, and its lower 1/gm kept NC quiet (58.3
   degrees). A 2 pF MOS capacitor on NC gave more margin, but it slowed NC on the way back from a dip and
   at start-up (the 1.5 V dip peaked at 1.855 V at ff_hot), so it was left out.
-- With MF in weak inversion, NC sits about 0.2 V lower. In regulation at ff_hot, Q1 and Q2 now run at a
-  VCE near 0.3 V (about 0.55 V before), with the collectors 0.2 V below the bases, and the drift after one
-  trim is unchanged (1.02% at ss_cold).
+- With MF in weak inversion, NC sat about 0.2 V lower. In regulation at ff_hot, Q1 and Q2 then ran at a
+  VCE near 0.3 V (about 0.55 V before), with the collectors 0.2 V below the bases.
 
 VIN edges coupled into VFB
 --------------------------
 
-The RUN pull-down MLEAK had its 200 um2 gate on VFB, facing RUN, which sits at VIN. A falling VIN edge
-pulled VFB down (to 0.898 V at ss_cold on the edge to 1.9 V), and the error amplifier turned MP on. The
-gate of MLEAK is now at GND. That coupling had also helped the start-up, because RUN rises as the Brokaw
-cell takes over and it lifted VFB just then, so the error amplifier cut MP early. Without it the no-load
-start-up at tt and 3.3 V settled 1.73% high instead of 1.32%. CRISE (0.6 pF from VFB to RISE) restores
-that one way: MRISE, an NMOS diode from RUN, lets RISE follow RUN up but not down, so a falling VIN edge
-no longer reaches VFB, and MRCLR clears RISE in shutdown. A rising VIN edge still lifts VFB for a few
-microseconds, as it did before.
+The RUN pull-down MLEAK has its 200 um2 gate on VFB, facing RUN, which sits at VIN. A falling VIN edge
+pulls VFB down (to 0.898 V at ss_cold on the edge to 1.9 V), and the error amplifier turns MP on. In
+the L1 repair its gate went to GND. That coupling also helps the start-up, because RUN rises as the
+Brokaw cell takes over and it lifts VFB just then, so the error amplifier cuts MP early. Without it the
+no-load start-up at tt and 3.3 V settled 1.73% high instead of 1.32%, and the repair restored that one
+way with CRISE (0.6 pF from VFB to RISE), MRISE (an NMOS diode from RUN) and MRCLR (clears RISE in
+shutdown). This change went back with the rest of the repair.
 
 VFB sags in shutdown, and each enable charged the output further
 ----------------------------------------------------------------
@@ -204,17 +216,23 @@ EN toggled at 3.3 V with no load raised VOUT at every enable (1.918, 2.001 and 2
 enables at tt, ``en_toggle`` before the fix). In shutdown the mirror is off, so the Brokaw emitters draw
 their current through the bases from the divider, and VFB sits at 0.73 V although VOUT is still at
 1.80 V. On enable the start-up block sees VFB below 0.8 V and kicks, and the error amplifier, which also
-sees a low VFB, drives MP on until VFB recovers. A hold in ldo_enable now keeps GATE at VIN (MH in
-ldo_pass) for 25 to 40 us after EN rises, timed by MDC, a 0.5u/400u PMOS, into MCAP, a 2 pF MOS
-capacitor, and cleared by MDR in shutdown. MDC has its gate on ENB, so it draws nothing in shutdown.
-Two enables at ss_cold now peak at 1.825 V and settle within 0.9% (``en_toggle``, schematic).
+sees a low VFB, drives MP on until VFB recovers. A hold in ldo_enable kept GATE at VIN (MH in ldo_pass)
+for 25 to 40 us after EN rose, timed by MDC, a 0.5u/400u PMOS with its gate on ENB, into MCAP, a 2 pF MOS
+capacitor, and cleared by MDR in shutdown. On the schematic two enables at ss_cold then peaked at
+1.825 V and settled within 0.9% (``en_toggle``).
 
-The hold also acts on a VIN ramp with EN tied to VIN, where it delays the start of MP until HOLD has
-risen. At ss_cold that raised Q1's VCE during the 2.5 V start-up to 1.222 V (``startup``, over the 1.2 V
-project row), because VFB was still at 0.65 V when the cascode gate line had reached its full level. A
-faster hold (MDC of 0.5u/100u and 0.5u/200u) kept the VCE at 0.76 V but let the enable ratchet again
-(3.4% and 1.9% after two enables at tt and ss_cold). We kept 0.5u/400u, and the collector-emitter clamps
-of the output-short repair hold that VCE at 0.85 V.
+The hold also acted on a VIN ramp with EN tied to VIN, where it delayed the start of MP until HOLD had
+risen. At ss_cold that raised Q1's VCE during the 2.5 V start-up to 1.222 V, because VFB was still at
+0.65 V when the cascode gate line had reached its full level. A faster hold (MDC of 0.5u/100u and
+0.5u/200u) kept the VCE at 0.76 V but let the enable ratchet again (3.4% and 1.9% after two enables at
+tt and ss_cold).
+
+On the extracted core MH stopped the operating points of the EN-step bench, of mismatch samples of the
+trim and start-up benches and of the loop bench at some loads from converging: in a failing EN-step
+sample, taking MH alone out of the netlist let Newton converge by gmin stepping at VOUT 1.810 V, while
+taking out the clamps of the output-short repair did not. The hold was taken back, and case L5 stays
+open with its rows. A hold that Newton can pass through (one that cannot pull GATE up in a DC solve)
+is the next thing to try.
 
 Overshoot sink on VOUT, tried and removed
 -----------------------------------------
@@ -239,7 +257,7 @@ Start current through one 400 um gate
 MST as a single 0.5u/400u device made the drawn core a 406 um by 83 um strip (33,681 um2), because a MOS
 gate can be neither bent nor split for LVS, and put 244 fF of wiring on EAOUT. Five 0.5u/80u devices in
 series carry the same current and brought the core to 100.6 um by 199.5 um (20,071 um2). As landed, with
-MST of 0.5u/70u and the devices of the review repairs, the core measures 18,965 um2 (``signoff run
+MST of 0.5u/70u, the core measures 100.6 um by 175.6 um (17,672 um2, ``signoff run
 signoff/ldo_core.toml``).
 
 Second DC solution at 20 mA
@@ -257,10 +275,34 @@ Transient fallback in the EN-step bench
 ---------------------------------------
 
 The EN-step bench runs a shut-down macro and a running one in the same deck, and its operating point
-failed Newton, gmin stepping and source stepping at every corner, so ngspice fell back to a transient
-operating point. In one mismatch sample that fallback left the running macro at VOUT 0 V with HOLD at
-0.93 V, which is no operating point of the circuit. The shut-down macro now starts from VOUT, VFB and
-HOLD at 0 V and GATE at VIN, the running one from HOLD at VIN, and EN of the shut-down macro is 0 V in
-the DC solve as in the transient. The operating point then converges by gmin stepping at every corner.
-Every bench also gives HOLD its DC value as a start point.
+fails Newton, gmin stepping and source stepping at every corner, so ngspice falls back to a transient
+operating point. With the enable hold in the circuit, that fallback left the running macro of one
+mismatch sample at VOUT 0 V. Start points for the shut-down macro (VOUT, VFB and HOLD at 0 V, GATE at
+VIN) made the solve converge by gmin stepping on the schematic, but went with the hold. The bench
+prints VOUT of the running macro at time 0 (vout_op_v), and the row op_en_step bounds it at 1.7 to 1.9 V,
+so a fallback that ends anywhere else fails.
 
+Operating points of the extracted core
+--------------------------------------
+
+Once the regulator benches simulated the core from Magic's extraction, some mismatch samples of the trim
+bench failed Newton, gmin stepping and source stepping, and fell back to a transient, which the bench
+refuses. Magic writes the body of each rppd and rhigh bar as a net of its own, held to ground only by a
+1e15 ohm resistor and its capacitors (55 nets, 275 fF). The kit's resistor models carry the body
+capacitance already, so ``make extract`` drops these nets with their capacitors, and with them the
+shorted dummies that LVS drops too. The nominal trim over corners still failed at ff_hot, 27 C, from
+every start point, although a DC sweep of the temperature from -40 C reaches the same solution (1.80016 V
+against 1.80015 V on the schematic), so the trim bench takes that path when every start point fails.
+
+With the enable hold and the clamps of the output-short repair in the circuit, more operating points
+failed on the extracted core: the loop bench at ff_hot and 30 uA fell back to a transient at VOUT
+0.26 V, and the EN-step bench at tt to one at VOUT 0 V, which the operating-point rows caught. Start
+points for the Brokaw collector X, the cascode gate NC and the Q1 emitter E1 (1.0, 1.8 and 0.47 V) made
+both converge, but other loads and samples then failed (the loop at ss_cold and 10 uA, eight of ten
+EN-step samples). Newton is fragile here: in one loop case, start points for KICK and HOLD together
+failed while either alone converged. The trim bench keeps the start points for X, NC and E1, and the
+other benches start from VOUT, VFB and KICK as before.
+
+The regulator benches probe the Brokaw pair as ``xcore.xbgea.x``. signoff maps such a probe onto the
+flat name of an extracted cell (``xbgea_x``) only where the deck instantiates that cell itself, and the
+benches reach the core through ldo and ldo_loop, so ``make extract`` puts the dots back.

@@ -8,7 +8,6 @@ C {iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=GND}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=EN}
 C {opin.sym} -300 -40 0 0 {name=p4 lab=ENB}
-C {opin.sym} -300 -20 0 0 {name=p5 lab=HOLD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=EN}
@@ -25,22 +24,3 @@ C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=CW1 model=cparasitic C=30f spicepref
 C {lab_pin.sym} 200 -30 0 1 {name=l9 lab=ENB}
 C {lab_pin.sym} 200 30 0 1 {name=l10 lab=GND}
 T {wire-load estimate, ENB to every block} 230 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MDC l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l11 lab=VIN}
-C {lab_pin.sym} -20 200 0 0 {name=l12 lab=ENB}
-C {lab_pin.sym} 20 230 0 1 {name=l13 lab=HOLD}
-C {lab_pin.sym} 20 200 0 1 {name=l14 lab=VIN}
-T {hold timer source, 0.5u/400u: 0.1 to 0.2 uA into MCAP, so HOLD passes
-VIN less a threshold 25 to 40 us after EN rises; gated by ENB, so it draws nothing in shutdown} 60 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MCAP l=20u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 320 0 1 {name=l15 lab=GND}
-C {lab_pin.sym} -20 350 0 0 {name=l16 lab=HOLD}
-C {lab_pin.sym} 20 380 0 1 {name=l17 lab=GND}
-C {lab_pin.sym} 20 350 0 1 {name=l18 lab=GND}
-T {hold timer capacitor, NMOS 20u/20u, about 2 pF} 60 330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MDR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l19 lab=HOLD}
-C {lab_pin.sym} -20 500 0 0 {name=l20 lab=ENB}
-C {lab_pin.sym} 20 530 0 1 {name=l21 lab=GND}
-C {lab_pin.sym} 20 500 0 1 {name=l22 lab=GND}
-T {clears HOLD in shutdown, so every enable starts with MP held off} 60 480 0 0 0.25 0.25 {}

@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {Pass device. MP and its 1:2000 sense copy MS share VIN and GATE, and MS feeds ISNS in the buffer.
-MU pulls GATE to VIN while EN is low, and MH holds it there after an enable until HOLD rises.} -300 -260 0 0 0.35 0.35 {}
+MU pulls GATE to VIN while EN is low.} -300 -260 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -140 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=GATE}
 C {opin.sym} -300 -100 0 0 {name=p4 lab=ISNS}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=EN}
-C {ipin.sym} -300 -40 0 0 {name=p6 lab=HOLD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -120 0 0 {name=MP l=1u w=1200u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=GATE}
@@ -40,10 +39,3 @@ C {sg13g2_pr/cap_cpara.sym} 600 30 0 0 {name=CW2 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 600 0 0 1 {name=l15 lab=ISNS}
 C {lab_pin.sym} 600 60 0 1 {name=l16 lab=VIN}
 T {wire-load estimate, ISNS to the buffer} 630 30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 330 0 0 {name=MH l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 300 0 1 {name=l17 lab=VIN}
-C {lab_pin.sym} -20 330 0 0 {name=l18 lab=HOLD}
-C {lab_pin.sym} 20 360 0 1 {name=l19 lab=GATE}
-C {lab_pin.sym} 20 330 0 1 {name=l20 lab=VIN}
-T {enable hold, 10u/0.5u: keeps MP off for about 30 us after EN rises,
-until the error amplifier has settled (HOLD from ldo_enable)} 60 310 0 0 0.25 0.25 {}

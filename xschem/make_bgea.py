@@ -132,14 +132,6 @@ nmos("MNC_OFF", x2, 50, "NC", "ENB", "VFB", "1u", "0.5u")
 nmos("MXS", x2 + 240, 50, "X", "ENB", "VFB", "1u", "0.5u")
 nmos("MYS", x2 + 480, 50, "Y", "ENB", "VFB", "1u", "0.5u")
 
-# cut-off clamps
-text(x2, 180, "Cut-off clamps, off in regulation (41 fA at ff_hot). When an output short cuts the pair off within 200 ns,")
-text(x2, 210, "MXE and MYE keep the cascodes feeding the emitters, and MFD pulls VFBF down with VFB so that NC, X and Y follow.")
-text(x2, 240, "MXE and MYE have the W/L of MN1, so they carry at most a quarter of the PB current and cannot hold a state with the pair off.")
-nmos("MXE", x2, 330, "X", "NB", "E1", "1u", "1u")
-nmos("MYE", x2 + 240, 330, "Y", "NB", "VE", "1u", "1u")
-nmos("MFD", x2 + 480, 330, "VFBF", "VFBF", "VFB", "2u", "0.5u")
-
 # compensation
 text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on VSNS)")
 place("cmim", "CC", x0, -100, {"P": "X", "M": "VSNS"}, "model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X")

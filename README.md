@@ -34,59 +34,68 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 
 ## Results
 
-All figures below come from the schematic (every leaf block simulated as transistors with estimated
-wire loads, nothing extracted), printed by `signoff run signoff/ldo.toml` as `make check` ran it before
-the regulator benches took the drawn core from its extraction, at the corners tt (2.5 V, 27 C), ss_cold
-(ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C, bcs). That run ended SIGNOFF
-OPEN: every row was met except the model row, which is not built yet.
+Every figure below comes from one run of `signoff run signoff/ldo.toml` (as `make check` runs it) on
+the landed circuit, with the core (ldo_bgea and ldo_buffer) simulated from its extracted layout and the
+other blocks from their schematics with estimated wire loads. The corners are tt (2.5 V, 27 C), ss_cold
+(ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C, bcs). The run ends SIGNOFF OPEN:
+every locked row is met except the model row, which is not built yet, and the project rows that miss
+are in `signoff/pending`.
 
-| Row | Limit | Worst on the schematic | Where |
+| Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 1.68 mV | tt |
-| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 2.60 mV | tt, sample 9 |
+| Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 1.70 mV | tt |
+| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 3.54 mV | tt, sample 37 |
 | Output after one trim, over temperature, supply and load | 2.5% or less | 1.02% | ss_cold |
 | No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.66 uA | tt |
-| Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 58.6 degrees | ss_cold, 10 mA |
-| Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 17.7 mV | ff_hot |
-| Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 13.5 mV | ff_hot |
-| Line regulation at 20 mA, 2.5 to 3.3 V | 8 mV or less | 1.10 mV | ff_hot |
-| Start-up, error from 300 us on | 2% or less | 1.52% | tt, no load, 2.5 V |
-| Start-up, highest VOUT | 1.95 V or less | 1.835 V | tt, no load, 2.5 V |
-| Untrimmed output at mid-code, 1 mA | within 2% | 0.093% | tt |
+| Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 55.3 degrees | ss_cold, 100 uA |
+| Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 25.5 mV | ff_hot |
+| Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 18.6 mV | ff_hot |
+| Line regulation at 20 mA, 2.5 to 3.3 V | 8 mV or less | 1.09 mV | ff_hot |
+| Start-up, error from 300 us on | 2% or less | 1.84% | tt, no load, 2.5 V |
+| Start-up, highest VOUT | 1.95 V or less | 1.841 V | tt, no load, 2.5 V |
+| Untrimmed output at mid-code, 1 mA | within 2% | 0.095% | tt |
 | Untrimmed output at mid-code, no load and 20 mA | within 4% | 0.66% | ff_hot, 20 mA |
 | Model load-step undershoot against the transistors | within 15% | not built | |
 
 The project adds rows of its own, in the same run:
 
-| Row | Limit | Worst on the schematic | Where |
+| Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| npn13G2 VCE during start-up | 1.2 V or less | 0.94 V | ss_cold |
-| npn13G2 VCE during the load step | 1.2 V or less | 0.71 V | ss_cold |
-| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.937 V | ss_cold |
-| npn13G2 VCE during the EN steps | 1.2 V or less | 0.90 V | ss_cold |
-| VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.814 V | tt |
-| npn13G2 VCE during the VIN dip | 1.2 V or less | 0.82 V | ss_cold |
-| String current less pass current, EA driven high, no load | 0 or more | 1.19 uA | ff_hot |
-| npn13G2 VCE with VOUT shorted through 20 mohm, at 2.5 and 3.3 V | 1.2 V or less | 0.94 V | ss_cold, 3.3 V |
-| Pass current at the end of the 50 us short | 100 mA or less | 62.3 mA | ss_cold, 3.3 V |
-| Highest pass current during the short | 100 mA or less | 65.4 mA | ss_cold, 3.3 V |
-| Error 300 us after the short is released | 2% or less | 1.53% | tt, 2.5 V |
-| Highest VOUT after the short is released | 1.95 V or less | 1.836 V | tt, 2.5 V |
-| VOUT at the operating point of the short bench | 1.7 to 1.9 V | 1.808 to 1.809 V | every corner |
+| npn13G2 VCE during start-up, load step, EN step and VIN dip | 1.2 V or less | 0.94 V | ss_cold, start-up |
+| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.948 V | ss_cold |
+| VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.815 V | tt |
+| No-load line step 2.5 to 3.3 V and back, highest VOUT | 1.95 V or less | 1.839 V | ss_cold |
+| No-load line step, error 300 us after each edge | 2% or less | 1.70% | ss_cold |
+| No-load dip to 1.9 V, highest VOUT | 1.95 V or less | 1.888 V | ss_cold |
+| No-load dip to 1.9 V, error 300 us after VIN returns | 2% or less | 4.38%, missed (pending) | ss_cold |
+| Output short through 20 mohm, largest npn13G2 VCE | 1.2 V or less | 1.297 V, missed (pending) | ff_hot, 3.3 V |
+| Output short, pass current at its end and at its peak | 100 mA or less | 62.3 and 64.5 mA | ss_cold, 3.3 V |
+| Output short, error 300 us after release and highest VOUT | 2%, 1.95 V | 1.84%, 1.841 V | tt, 2.5 V |
+| EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 2.054 V, missed (pending) | ss_cold, no load |
+| EN toggled twice, error 300 us after each enable | 2% or less | 13.5%, missed (pending) | ss_cold, no load |
+| String current less pass current, EA driven high, no load | 0 or more | 1.24 uA | ff_hot |
+| Start-up at no load, 10 mismatch samples: peak and error | 1.95 V, 2% | 1.924 V, 1.85% | tt |
+| EN step, 10 mismatch samples: highest VOUT | 1.95 V or less | 1.968 V, missed (pending) | tt, sample 2 |
+| Phase margin at 10 mA, 10 mismatch samples | 45 degrees or more | 59.8 degrees | tt |
+| VOUT at each bench's operating point | 1.7 to 1.9 V | 1.787 to 1.809 V | every bench |
 
-The core (ldo_bgea and ldo_buffer) is drawn by `layout/ldo_core.py` from the kit's PCells and fixed
-cells: a 6 by 6 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated
-mirror and cascodes with end dummies, and interleaved rppd bars. It measures 100.6 um by 176.6 um
-(17,769 um2), and our own check of LU.b and the wide-metal spacing (`make rules`) finds no violation.
-The core is not signed off yet and its extraction is not yet used by the regulator benches, so every
-figure above is the schematic's. `signoff/pending` says why.
+The core is drawn by `layout/ldo_core.py` from the kit's PCells and fixed cells: a 6 by 6
+common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated mirror and cascodes
+with end dummies, and interleaved rppd bars. It measures 100.6 um by 175.6 um (17,672 um2, against a
+target of 20,000 um2). `signoff run signoff/ldo_core.toml` signs it off on its own: the kit's DRC, LVS,
+an EA gain of at least 35 dB on its extraction, and a planted emitter fault that LVS catches. Our own
+check of LU.b and the wide-metal spacing (`make rules`) finds no violation. The regulator benches
+simulate `build/layout/ldo_core.spice`, which is Magic's extraction as `make extract` edits it (the
+Makefile says how and why). EAOUT carries 99 fF of wiring against the 38 fF of C_EA drawn, which makes
+the loop slower than on the schematic and sets the tight start-up and EN-step figures.
 
 ![Drawn core](doc/ldo_core_layout.png)
 
-Both planted faults are caught in that run: the trim bus wired in reverse leaves 46 mV after trim, and
-Q1 and Q2 exchanged put the untrimmed output 17% to 83% off. The block figures (VB over temperature, EA
-gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are in `records/`,
-each under the command that printed it.
+Both planted circuit faults and the layout fault are caught in those runs. The block figures (VB over
+temperature, EA gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are
+in `records/`, each under the command that printed it; they were recorded on the schematic before the
+core was drawn. The review cases and what became of them are in `doc/design_review.rst`, and every
+failure met while building, with its cause and fix, is in `doc/failures.rst`.
 
 ## Set-up
 
