@@ -141,20 +141,20 @@ We first tried a clamp NMOS from VIN onto VFB in ldo_startup, biased from a smal
 conducts only while VFB is near ground. It raised the lowest VFB from -0.30 to -0.24 V at tt but left the
 peak VCE at 1.242 V, because the peak is set before VFB crosses zero. A resistor in series with CFF was
 not simulated. By hand it cannot help much, because without CFF the divider still moves VFB at 3 to
-4 V/us into the 0.7 pF on VFB. Nothing outside the core reaches Y, NC or the emitters, so the fix is in
-ldo_bgea:
+4 V/us into the 0.7 pF on VFB. Nothing outside the core reaches Y, NC or the emitters, so the repair we
+tried was in ldo_bgea:
 
-- MXE and MYE (1u/1u NMOS, gate on NB) run from each collector to its emitter. When the short pulls PB
+- MXE and MYE (1u/1u NMOS, gate on NB) ran from each collector to its emitter. When the short pulls PB
   down, NB rises by about 0.27 V, so they keep the cascodes feeding the emitters. The emitters then stay
   above 0.05 V, and X and Y stay where the cascodes put them. In regulation their VGS is 0.04 V at
   ff_hot, 0.21 V at tt and 0.39 V at ss_cold, and they carry 41 fA at ff_hot. They have the W/L of MN1,
   so they can carry at most a quarter of the PB current, and no state with the pair off can hold
   itself.
-- MFD (2u/0.5u NMOS diode) runs from VFBF to VFB. Once VFB falls a threshold below VFBF it discharges the
+- MFD (2u/0.5u NMOS diode) ran from VFBF to VFB. Once VFB falls a threshold below VFBF it discharges the
   2 pF of MCF, so NC, X and Y come down with VFB, which removes the plateau. In regulation it has 0 V
   across it.
 
-The largest VCE in the short is now 0.94 V (ss_cold, 3.3 V). VFB still falls to -0.15 V at tt and
+On the schematic the largest VCE in the short was then 0.94 V (ss_cold, 3.3 V). VFB still fell to -0.15 V at tt and
 -0.23 V at ss_cold, where no junction conducts. The no-load current moved by 1 pA and the phase margin by
 0.002 degrees. Start-up at tt with no load settles 0.3 mV higher (1.336%
 against 1.321% at 3.3 V), because MXE and MYE conduct a little while the EA is still driving the pass
