@@ -80,10 +80,13 @@ text(-1200, 260, "R1: 4 and R2: 15 rppd bars of 26 um, 2 R2/R1 = 7.5 for zero TC
 chain = ["E1", "R1N1", "R1N2", "R1N3", "VE"]
 for bar in range(4):
     resistor("rppd", f"R1_{bar + 1}", -1200 + 80 * bar, 360, chain[bar], chain[bar + 1], "0.5e-6", "26e-6")
-chain = ["VE"] + [f"R2N{k}" for k in range(1, 15)] + ["GND"]
+chain = ["VE"] + [f"R2N{k}" for k in range(1, 15)] + ["TAIL"]
 for bar in range(15):
     resistor("rppd", f"R2_{bar + 1}", -1200 + 80 * (bar % 8), 480 + 120 * (bar // 8), chain[bar], chain[bar + 1],
              "0.5e-6", "26e-6")
+text(-1200, 740, "MTAIL opens the tail in shutdown, so the pair draws no base current and VFB keeps the divider's ratio")
+text(-1200, 770, "of a charged output. 10u/0.5u: about 1 kOhm at 2.5 V, ss_cold, 2 mV of the 0.4 V across R2.")
+nmos("MTAIL", -560, 600, "TAIL", "EN", "GND", "10u", "0.5u")
 
 # collector cascodes and the PMOS mirror
 x0 = 200
@@ -123,7 +126,8 @@ nmos("MKL", x2, -500, "KICK", "NB", "GND", "0.5u", "20u")
 text(x2 + 60, -440, "MKL: 6 nA leak that holds KICK at GND after release")
 
 # shutdown: PB and EAOUT to VIN, NB and KICK to GND, collectors and NC to VFB
-text(x2, -360, "Shutdown (ENB high): PB, EAOUT to VIN; NB, KICK to GND; X, Y, NC to VFB so nothing conducts")
+text(x2, -390, "Shutdown (ENB high): PB, EAOUT to VIN; NB, KICK to GND; X, Y, NC to VFB so nothing conducts")
+text(x2, -360, "EN here is the enable block's buffered ENA, which switches together with ENB whatever the EN edge.")
 pmos("MPB_OFF", x2, -250, "PB", "EN", "VIN", "1u", "0.5u")
 pmos("MEA_OFF", x2 + 240, -250, "EAOUT", "EN", "VIN", "1u", "0.5u")
 nmos("MNB_OFF", x2, -100, "NB", "ENB", "GND", "1u", "0.5u")
