@@ -9,6 +9,7 @@ from the mid-code reading to the trimmed output.
 import ctypes
 import os
 import re
+import subprocess
 import sys
 from ctypes import CFUNCTYPE, c_bool, c_char_p, c_int, c_void_p
 from pathlib import Path
@@ -43,10 +44,10 @@ Rload vout 0 {load_ohm}
 .end
 """
 
-# The Brokaw nodes get a start too, since VFB at 1.06 V over emitters at 0 V left one mismatch sample of
-# the extracted core to the transient fallback
+# The Brokaw tail and the buffered enable get a start too: from ENA at 0 V Newton begins with the core in
+# shutdown, and the extracted core then falls back to a transient
 START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
-         "v(xdut.xloop.xcore.xbgea.x)=1.0 v(xdut.xloop.xcore.xbgea.nc)=1.8 v(xdut.xloop.xcore.xbgea.e1)=0.47")
+         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5")
 
 # More start points, tried in turn where a nominal run's operating point falls back to a transient
 NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",
@@ -204,17 +205,17 @@ def trim(spice, table):
     return result
 
 
-def main(mode):
+def main(mode, variant=0):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = StepTable.read(STEP_TABLE)
-    spice = Ngspice(folder / "trim.log")
+    spice = Ngspice(folder / f"trim{variant}.log")
     if mode == "corners":
         if "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text():
             raise SimulationError("the corners bench loads the circuit again, so it must run without mismatch")
         reading = solve_nominal(spice, folder, MID_CODE, **TRIM_CONDITION)
         result = choose_code(f"v(vout) = {reading}", table)
     else:
-        spice.command(f"source {write_deck(folder)}")
+        spice.command(f"source {write_deck(folder, variant)}")
         result = trim(spice, table)
     print(f"code = {result.code}")
     print(f"in_reach = {int(result.in_reach)}")
@@ -237,10 +238,25 @@ def main(mode):
                 print(f"error_pct = {100 * abs(value / TARGET_V - 1):.4f}")
 
 
+def trim_from_any_start():
+    """A mismatch sample cannot be loaded again in one session, so each start point gets a process of its own.
+    Every process reads the same header and seed, so it draws the same sample."""
+    for variant in range(len(NODESETS)):
+        run = subprocess.run([sys.executable, __file__, "trim", str(variant)], capture_output=True, text=True)
+        if run.returncode == 0:
+            sys.stdout.write(run.stdout)
+            return
+        print(f"note: start point {variant}: {run.stderr.strip().splitlines()[-1] if run.stderr.strip() else run.returncode}")
+    sys.exit("trim bench: no start point converged")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("trim", "corners"):
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("trim", "corners"):
         sys.exit(__doc__)
     try:
-        main(sys.argv[1])
+        if sys.argv[1] == "trim" and len(sys.argv) == 2:
+            trim_from_any_start()
+        else:
+            main(sys.argv[1], int(sys.argv[2]) if len(sys.argv) == 3 else 0)
     except (SimulationError, TrimError) as error:
         sys.exit(f"trim bench: {error}")
