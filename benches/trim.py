@@ -51,7 +51,8 @@ START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
 
 # More start points, tried in turn where a nominal run's operating point falls back to a transient
 NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",
-            "v(xdut.xloop.pb)={pb}", "v(xdut.xloop.gate)={gate}")
+            "v(xdut.xloop.pb)={pb}", "v(xdut.xloop.gate)={gate}", "v(xdut.xloop.enb)=0",
+            "v(xdut.xloop.enb)=0 v(xdut.xloop.gate)={gate}")
 
 # Temperatures at which a nominal run converged, by supply and load
 SOLVED = {}
