@@ -44,10 +44,10 @@ Rload vout 0 {load_ohm}
 .end
 """
 
-# The Brokaw tail and the buffered enable get a start too: from ENA at 0 V Newton begins with the core in
-# shutdown, and the extracted core then falls back to a transient
+# The Brokaw tail, the buffered enable and the sink detector get a start too: from ENA at 0 V Newton
+# begins with the core in shutdown, and the extracted core then falls back to a transient
 START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
-         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5")
+         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.det)=0")
 
 # More start points, tried in turn where a nominal run's operating point falls back to a transient
 NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",

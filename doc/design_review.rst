@@ -121,10 +121,10 @@ Review of the landed schematic
 
 A later review read the landed schematic and ran short simulations on it (operating points, the loop at
 the crossings, shorts, overloads and supply steps). Each case has its rows in ``signoff/ldo.toml`` at
-every corner, run on the extracted core. The repairs of L1, L2 and L5 met their rows on the schematic
-but were taken back, because on the extracted core the L1 repair stalled the start-up and the L2 and L5
-repairs stopped operating points from converging (see the design failures). Those cases stay open in
-the pending list with the figures of the last whole run.
+every corner, run on the extracted core. The first repairs of L1, L2 and L5 met their rows on the
+schematic but were taken back, because on the extracted core the L1 repair stalled the start-up and the
+L2 and L5 repairs stopped operating points from converging (see the design failures). L1 and L5 are now
+met by an overshoot sink, and L2 stays open in the pending list with the figures of the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,11 @@ the pending list with the figures of the last whole run.
      - major
      - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 to 1.9 V for 50 us: VOUT is
        left 14 to 79 mV high, and only the 1 uA string discharges 1 uF.
-     - Open. Tried: the cascode gate follower on a 1:4 copy of PB and a start current from VSNS, C_EA to
-       VIN, and the RUN pull-down off VFB (errors of 0.06% and 0.18% on the schematic); taken back because
-       the start-up stalled near 1.1 V on the extracted core.
+     - An overshoot sink: MTOP in ldo_bgea passes current to DET once EAOUT is pinned near VIN, and MSINK
+       in ldo_pass then draws 0.6 to 0.8 mA from VOUT (brown-out error 0.30% at ss_cold on the extracted
+       core, see the design failures). Tried before: the cascode gate follower on a 1:4 copy of PB and a
+       start current from VSNS, C_EA to VIN, and the RUN pull-down off VFB; taken back because the
+       start-up stalled near 1.1 V on the extracted core.
      - ``line_step`` and ``vin_dip`` at 1.9 V (rows line_step_peak, line_step_error, line_step_op,
        brownout_peak, brownout_error, brownout_op).
    * - L2
@@ -173,8 +175,10 @@ the pending list with the figures of the last whole run.
      - blocker
      - EN toggled at 3.3 V with no load: each enable adds 58 to 104 mV, because VFB sags to 0.73 V in
        shutdown, so the start-up kicks and the EA drives MP on at every enable.
-     - Open. Tried: a hold that keeps GATE at VIN for 25 to 40 us after EN rises (1.825 V and 0.9% on the
-       schematic); taken back because it stopped operating points of the extracted core from converging.
+     - MTAIL opens the Brokaw tail in shutdown, so VFB keeps the divider's ratio, and the overshoot sink
+       of L1 pulls back what each enable adds (error 0.56% at tt on the extracted core). Tried before: a
+       hold that keeps GATE at VIN for 25 to 40 us after EN rises; taken back because it stopped
+       operating points of the extracted core from converging.
      - ``en_toggle``, two enables from a charged output at no load and 20 mA (rows en_toggle_peak,
        en_toggle_error, op_en_toggle).
    * - L6

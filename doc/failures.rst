@@ -163,7 +163,53 @@ device. With 1u/4u devices that change was 0.15 mV, but the VCE in the short ros
 These figures are the schematic's. On the extracted core the largest VCE was still 1.208 V (ss_cold,
 2.5 V), and with the clamps and the enable hold in the circuit several operating points on the extracted
 core stopped converging (see the notes on the extracted core below). The clamps were taken back with the
-hold, and case L2 stays open with its rows.
+hold.
+
+Measured again on the extracted core after MTAIL and ENA had landed, the largest VCE was 1.300 V (Q2,
+ff_hot, 3.3 V), and it has three parts:
+
+- The spike. While VFB falls, the emitters follow the bases through the emitter junctions and reach
+  -0.11 V, and Y is still at its regulation level (1.10 V at ss_cold), so VCE is 1.19 V to 1.28 V some
+  150 ns into the short. Nothing can pull Y down that fast while NC holds MC2 on.
+- The plateau. With the pair cut off, the cascodes lift X and Y to NC less a very small VGS, and NC
+  follows VFBF only with the 8.6 us filter. Y reached 1.30 V at ff_hot 2.4 us into the short.
+- The recovery. At ss_cold and 2.5 V, VOUT climbs back at about 30 mV/us, Cc lifts X with it while Q1
+  still carries only some 60 nA, and VCE of Q1 reached 1.184 V 37 us after the release, with VFB at
+  0.65 V and KICK at 1.13 V. MXK does not hold X there, because it has only 0.48 V of VGS.
+
+The repair in ldo_bgea has one part for each:
+
+- CVE, 1 pF from VE to GND, holds the emitters while the bases fall. The lowest VE in the short is now
+  +0.08 V. Its zero with R2 sits near 0.8 MHz and adds phase lead at the crossover, so the phase margin
+  at ss_cold rose by about 1 degree (57.2 against 56.0 at 100 uA, 100 mohm).
+- MXD and MYD (1u/0.5u NMOS diodes from X and from Y to VFB) hold each collector within a threshold of
+  VFB. In regulation they have the VCB of 10 to 50 mV across them and carry nothing that can be measured.
+  Their current also holds VFB above ground through the short (lowest VFB -0.05 V against -0.32 V).
+- MXC (0.3u/40u NMOS from X to E1, gate on KICK) drains the Cc current from X while KICK is high. With
+  its source on GND it kept sinking while KICK decayed after the release, the EA settled with an offset,
+  and the no-load recovery error rose to 3.26% (ss_cold, 3.3 V). With its source on E1 it fades as the
+  emitters rise. A 0.3u/80u device and a 0.3u/10u one both gave more start-up error (1.98% and 1.99% at
+  tt), because of the gate area on KICK and the larger current, respectively. A matching MYC on Y made the
+  mirror cut the pass device off, and the output did not recover from the short at ss_cold, 2.5 V.
+
+CE clamps to the emitters with their gate on the collector were also tried by operating point. They
+conduct in regulation (191 nA at ss_cold), because VCE there is already 0.78 V.
+
+On the extracted core the output short now gives these figures:
+
+=======  =====  ===========  =================  =====================
+Corner   VIN    Largest VCE  Recovery error     Current, end and peak
+=======  =====  ===========  =================  =====================
+tt       2.5 V  0.971 V      1.96% (was 1.84%)  40.2 and 41.8 mA
+tt       3.3 V  1.039 V      1.69% (was 1.62%)  58.2 and 68.0 mA
+ss_cold  2.5 V  0.985 V      1.73% (was 1.67%)  45.0 and 45.4 mA
+ss_cold  3.3 V  1.062 V      1.20% (was 1.10%)  63.2 and 73.6 mA
+ff_hot   2.5 V  0.944 V      1.29% (was 1.29%)  31.7 and 36.9 mA
+ff_hot   3.3 V  1.006 V      1.64% (was 1.63%)  47.1 and 56.9 mA
+=======  =====  ===========  =================  =====================
+
+MXC costs some start-up settling. The no-load start-up at tt and 2.5 V settles within 1.97% (1.84%
+before), which is close to the 2% limit. The ten-sample mismatch row of that start-up was not run again.
 
 VIN steps at no load moved the cascode gates
 --------------------------------------------
@@ -264,6 +310,46 @@ MP, and a 300:1 NMOS mirror in ldo_pass pulled 150 to 300 uA from VOUT. The dete
 bias of about 35 nA at no load, which raised the buffer's transconductance at light load twentyfold. The
 phase margin at 10 uA fell to 19.5 degrees at tt, and several operating points only converged through
 ngspice's transient fallback. The sink and the bias were removed. 
+
+Output left high at no load
+---------------------------
+
+With no load, a dip of VIN to 1.9 V or an enable from a charged output left VOUT 35 to 80 mV high, and
+only the 1 uA string discharged the 1 uF (brown-out error 4.36% at ss_cold and en_toggle error 3.71% at
+tt on the extracted core). An overshoot sink now pulls VOUT back while the error amplifier has cut MP.
+
+The pass side cannot tell in time that the EA has cut MP. After the cut, GATE rises only on the MD
+diode's own current, so the MP current falls as 1/t (3.6 uA 15 us after VIN returned at ss_cold, 0.3 uA
+after 190 us). A copy of MP compared with a share of PB, tried first, turned the sink on 190 us after
+VIN returned. EAOUT shows the cut within a microsecond. In regulation at no load it sits 0.19 V (ff_hot)
+to 0.54 V (ss_cold) below VIN, and once VFB is high the mirror output MP2 pulls it to within 50 to 100
+mV of VIN. MTOP, a 16u/1u PMOS from EAOUT with its gate on PB, then conducts and lifts DET (a new port of
+ldo_bgea and ldo_core) against MREF, about 4 nA from a share of PB in ldo_pass. Two inverters take the
+gate of MSINK (4u/2u) to VIN, and it sinks 0.58 mA at ff_hot to 0.79 mA at ss_cold. In regulation MTOP
+passes about 1 nA at ff_hot and a few fA at ss_cold, so DET stays within a few mV of ground, and the
+bias costs about 10 nA (3.66 to 3.67 uA at tt). MTOP adds 6 fF of wiring to EAOUT (106 fF in all), and
+the phase margin at ss_cold and 100 uA fell from 55.4 to 54.2 degrees.
+
+The sink lets go 0.3 to 1% above the operating point, where MTOP's current falls below MREF's. The line
+step at ss_cold and 2.5 V is still about 1.2% high after 300 us for that reason.
+
+Two versions before it failed the operating points on the extracted core:
+
+- MTOP's current through an NMOS diode, and an 8:1 mirror of it against a PB share on a node that was
+  pulled down to turn the sink on. Gmin stepping holds every nanoamp node near ground, and there that
+  node turned the sink on, so ``en_toggle`` at tt fell back to a transient at VOUT 0.59 V. As built,
+  DET is the only nanoamp node, and held low it keeps the sink off.
+- MTOP of 4u/1u against 1 nA. Two of ten mismatch samples of ``loop`` at tt and 10 mA fell back to a
+  transient at VOUT 0.39 V. In one of them the operating point converged with the sink's gate on GND,
+  with MTOP's gate on VIN, or with MREF four times as strong. MTOP and MREF were then both made four
+  times larger, which keeps the trip point and makes DET four times stiffer and faster.
+
+DET falls only on MREF's current, so the sink lets go a few microseconds after the EA does. The first
+inverter has a strong PMOS and switches near 2.1 V, so DET has less far to fall.
+
+The sink acts whenever the EA has cut MP, at start-up and after a load step down too (settling error of
+the no-load start-up at tt 0.56% against 1.84% before). With VSNS held 2% high and VOUT held at 1.8 V,
+``noload`` finds the sink on, so its pass current is MP's less the sink's.
 
 Operating point before an analysis in the same session
 ------------------------------------------------------

@@ -1,5 +1,5 @@
 * Error amplifier and buffer, the drawn core
-.subckt ldo_core VIN GND VFB VSNS GATE ISNS PB KICK ENB EN
-xbgea VIN GND VFB VSNS EAOUT PB NB KICK ENB EN ldo_bgea
+.subckt ldo_core VIN GND VFB VSNS GATE ISNS PB KICK ENB EN DET
+xbgea VIN GND VFB VSNS EAOUT PB NB KICK ENB EN DET ldo_bgea
 xbuffer VIN GND EAOUT GATE ISNS NB ENB ldo_buffer
 .ends ldo_core

@@ -9,7 +9,7 @@ from pathlib import Path
 
 PORTS = [("VIN", "iopin"), ("GND", "iopin"), ("VFB", "ipin"), ("VSNS", "ipin"),
          ("EAOUT", "opin"), ("PB", "iopin"), ("NB", "opin"), ("KICK", "ipin"),
-         ("ENB", "ipin"), ("EN", "ipin")]
+         ("ENB", "ipin"), ("EN", "ipin"), ("DET", "opin")]
 
 # pin offsets at rotation 0, and whether the label text goes to the left
 PINS = {
@@ -98,6 +98,9 @@ pmos("MP1", x0 + 240, -700, "PB", "PB", "VIN", "64u", "1u", 8)
 pmos("MP2", x0, -700, "EAOUT", "PB", "VIN", "64u", "1u", 8)
 text(x0 + 720, -620, "EAOUT floor: off in regulation; stops EAOUT falling far below PB while VOUT charges, so the EA reaches the gate within a few us at regulation")
 nmos("MCLAMP", x0 + 720, -560, "PB", "PB", "EAOUT", "2u", "1u")
+text(x0 + 520, -340, "MTOP: EAOUT near VIN (EA has cut MP) passes EA current to DET, the sink's detector in ldo_pass.")
+text(x0 + 520, -310, "EAOUT is on the shared middle strip, which halves its junction capacitance.")
+pmos("MTOP", x0 + 480, -250, "EAOUT", "PB", "DET", "16u", "1u", 2)
 text(x0 + 480, -760, "Bias leg: 1:4 copy of PB (0.25 uA) into the NB diode")
 pmos("MP3", x0 + 480, -700, "NB", "PB", "VIN", "16u", "1u", 2)
 nmos("MN1", x0 + 480, -400, "NB", "NB", "GND", "2u", "2u")
@@ -124,6 +127,9 @@ nmos("MK1", x2, -650, "KICK", "KICK", "NB", "2u", "1u")
 nmos("MXK", x2 + 240, -650, "X", "KICK", "VFB", "1u", "0.5u")
 nmos("MKL", x2, -500, "KICK", "NB", "GND", "0.5u", "20u")
 text(x2 + 60, -440, "MKL: 6 nA leak that holds KICK at GND after release")
+text(x2 + 480, -760, "MXC: while KICK is high it drains Cc's current from X into E1, so a VOUT that recovers from a short")
+text(x2 + 480, -730, "cannot lift X while Q1 still carries little. Weak and to E1, so that it stops as the pair takes over.")
+nmos("MXC", x2 + 480, -650, "X", "KICK", "E1", "0.3u", "40u")
 
 # shutdown: PB and EAOUT to VIN, NB and KICK to GND, collectors and NC to VFB
 text(x2, -390, "Shutdown (ENB high): PB, EAOUT to VIN; NB, KICK to GND; X, Y, NC to VFB so nothing conducts")
@@ -135,6 +141,15 @@ nmos("MK_OFF", x2 + 240, -100, "KICK", "ENB", "GND", "1u", "0.5u")
 nmos("MNC_OFF", x2, 50, "NC", "ENB", "VFB", "1u", "0.5u")
 nmos("MXS", x2 + 240, 50, "X", "ENB", "VFB", "1u", "0.5u")
 nmos("MYS", x2 + 480, 50, "Y", "ENB", "VFB", "1u", "0.5u")
+
+# output-short clamps
+text(x2, 180, "Output short: VFB falls 1 V in 150 ns and cuts the pair off while the cascodes hold the collectors up.")
+text(x2, 210, "MXD and MYD keep each collector within one threshold of VFB. In regulation they have VCB (10 to 50 mV) across them.")
+nmos("MXD", x2, 300, "X", "X", "VFB", "1u", "0.5u")
+nmos("MYD", x2 + 240, 300, "Y", "Y", "VFB", "1u", "0.5u")
+text(x2 + 480, 180, "CVE 1 pF holds VE and E1 near their level while the bases fall, so the emitters stay above ground.")
+text(x2 + 480, 210, "Its zero (1/(2 pi R2 CVE), near 0.8 MHz) adds phase lead at the crossover.")
+place("cmim", "CVE", x2 + 480, 300, {"P": "VE", "M": "GND"}, "model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X")
 
 # compensation
 text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on VSNS)")

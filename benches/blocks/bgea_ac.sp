@@ -14,7 +14,7 @@ cload eaout 0 50f
 rload eaout pb 5meg
 iout 0 eaout dc 0 ac 0
 
-xdut vin 0 vfb vsns eaout pb nb kick enb en ldo_bgea
+xdut vin 0 vfb vsns eaout pb nb kick enb en 0 ldo_bgea
 
 .control
 * Figures pass between analyses as variables, because each analysis starts a new plot.

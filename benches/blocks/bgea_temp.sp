@@ -15,7 +15,7 @@ vsns vsns 0 1.75
 cload eaout 0 50f
 rload eaout pb 5meg
 
-xdut vin 0 vfb vsns eaout pb nb kick enb en ldo_bgea
+xdut vin 0 vfb vsns eaout pb nb kick enb en 0 ldo_bgea
 
 * single-unit copies of Q1 and Q2, set to the VBE and VCE of the DUT at balance
 vbq1 bq1 0 0.5

@@ -9,7 +9,7 @@ vmb VIN VINB 0
 vmp VIN VINP 0
 
 xbuf VINB 0 EAOUT GATE ISNSB NB ENB ldo_buffer
-xpass VINP VOUTP GATE ISNSP EN ldo_pass
+xpass VINP VOUTP GATE ISNSP EN 0 pbr ENB DETP ldo_pass
 
 * Sense loop break. The inductor closes ISNS at DC and opens it in .ac, and the sense drain
 * returns its current into vret. Altered to 1 nH and 1 aF to close the loop for the gate pole.

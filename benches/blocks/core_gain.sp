@@ -14,7 +14,7 @@ cgate gate 0 5p
 vfb vfb 0 1.04 ac 1
 evsns vsns 0 vfb 0 {1/0.594}
 
-xdut vin 0 vfb vsns gate isns pb kick enb en ldo_core
+xdut vin 0 vfb vsns gate isns pb kick enb en 0 ldo_core
 
 .control
 dc vfb 0.95 1.15 100u

@@ -6,6 +6,9 @@ a few microamps with no load. A Brokaw bandgap cell is at the same time the refe
 amplifier. Its output drives an adaptive-impedance buffer, which drives the gate of an sg13_hv PMOS pass
 device, and an rhigh string with five trim segments closes the loop onto the output capacitor.
 
+At no load only the string discharges the output, so a sink beside the pass device pulls VOUT back
+while the error amplifier holds the pass device off.
+
 ```
  VIN ──────┬───────────────┬──────────────────────────────┬──────────
            │               │                              │
