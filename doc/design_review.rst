@@ -123,8 +123,9 @@ A later review read the landed schematic and ran short simulations on it (operat
 the crossings, shorts, overloads and supply steps). Each case has its rows in ``signoff/ldo.toml`` at
 every corner, run on the extracted core. The first repairs of L1, L2 and L5 met their rows on the
 schematic but were taken back, because on the extracted core the L1 repair stalled the start-up and the
-L2 and L5 repairs stopped operating points from converging (see the design failures). L1 and L5 are now
-met by an overshoot sink, and L2 stays open in the pending list with the figures of the last whole run.
+L2 and L5 repairs stopped operating points from converging (see the design failures). The repairs now
+in the circuit meet every row of L1 to L6 on the extracted core at the three corners, in the whole run
+of ``signoff run signoff/ldo.toml`` on commit 22794f7 whose figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +141,8 @@ met by an overshoot sink, and L2 stays open in the pending list with the figures
      - No load, VIN stepped 2.5 to 3.3 V with 1 us edges, or dipped from 3.3 to 1.9 V for 50 us: VOUT is
        left 14 to 79 mV high, and only the 1 uA string discharges 1 uF.
      - An overshoot sink: MTOP in ldo_bgea passes current to DET once EAOUT is pinned near VIN, and MSINK
-       in ldo_pass then draws 0.6 to 0.8 mA from VOUT (brown-out error 0.30% at ss_cold on the extracted
-       core, see the design failures). Tried before: the cascode gate follower on a 1:4 copy of PB and a
+       in ldo_pass then draws 0.6 to 0.8 mA from VOUT (brown-out error 0.60% and line-step error 1.18% at
+       worst on the extracted core, see the design failures). Tried before: the cascode gate follower on a 1:4 copy of PB and a
        start current from VSNS, C_EA to VIN, and the RUN pull-down off VFB; taken back because the
        start-up stalled near 1.1 V on the extracted core.
      - ``line_step`` and ``vin_dip`` at 1.9 V (rows line_step_peak, line_step_error, line_step_op,
@@ -150,9 +151,10 @@ met by an overshoot sink, and L2 stays open in the pending list with the figures
      - major
      - VOUT shorted through 20 mohm at 3.3 V: Q2's VCE reaches 1.24 V at tt and 1.26 V at ss_cold, and VFB
        falls to -0.30 and -0.35 V. The peak comes 170 ns into the short, while VFB is still above ground.
-     - Open. Tried: collector-emitter clamps MXE and MYE gated by NB, and a diode MFD from the cascode
-       gate filter to VFB (0.94 V on the schematic, 1.208 V on the extracted core); taken back with the
-       enable hold.
+     - CVE (1 pF) holds the emitters while the bases fall, the diodes MXD and MYD keep each collector
+       within a threshold of VFB, and MXC drains Cc's current from X while KICK is high on the way back
+       (1.062 V at worst on the extracted core, ss_cold and 3.3 V). Tried before: clamps MXE and MYE gated
+       by NB with a diode MFD (1.208 V on the extracted core).
      - ``short`` at 2.5 and 3.3 V (rows short_vce, short_current, short_current_peak, short_recovery,
        short_recovery_peak, op_short).
    * - L3
@@ -176,7 +178,7 @@ met by an overshoot sink, and L2 stays open in the pending list with the figures
      - EN toggled at 3.3 V with no load: each enable adds 58 to 104 mV, because VFB sags to 0.73 V in
        shutdown, so the start-up kicks and the EA drives MP on at every enable.
      - MTAIL opens the Brokaw tail in shutdown, so VFB keeps the divider's ratio, and the overshoot sink
-       of L1 pulls back what each enable adds (error 0.56% at tt on the extracted core). Tried before: a
+       of L1 pulls back what each enable adds (1.860 V and 0.61% at worst on the extracted core). Tried before: a
        hold that keeps GATE at VIN for 25 to 40 us after EN rises; taken back because it stopped
        operating points of the extracted core from converging.
      - ``en_toggle``, two enables from a charged output at no load and 20 mA (rows en_toggle_peak,

@@ -208,8 +208,10 @@ ff_hot   2.5 V  0.944 V      1.29% (was 1.29%)  31.7 and 36.9 mA
 ff_hot   3.3 V  1.006 V      1.64% (was 1.63%)  47.1 and 56.9 mA
 =======  =====  ===========  =================  =====================
 
-MXC costs some start-up settling. The no-load start-up at tt and 2.5 V settles within 1.97% (1.84%
-before), which is close to the 2% limit. The ten-sample mismatch row of that start-up was not run again.
+MXC costs some start-up settling. Before the overshoot sink was in the circuit, the no-load start-up at
+tt and 2.5 V settled within 1.97% (1.84% before the clamps), close to the 2% limit. With the sink the
+whole run on commit 22794f7 gives 1.16% at worst (ss_cold, 3.3 V) and 1.13% over the ten mismatch
+samples, and the largest VCE in the short is 1.062 V (ss_cold, 3.3 V).
 
 VIN steps at no load moved the cascode gates
 --------------------------------------------
@@ -227,7 +229,8 @@ and 20 mA start-ups stalled with VOUT near 1.07 to 1.10 V at every corner (``sta
 to 44%), three of ten mismatch samples at tt did the same, and the output short at ss_cold and 3.3 V did
 not recover (39.6% at 300 us), all in one run of ``signoff run signoff/ldo.toml``. The start-up of the
 repaired cascode bias depends on a current copied from PB, and the wiring of the drawn core is enough to
-leave it stuck. The repair was taken back, and case L1 stays open with its rows.
+leave it stuck. The repair was taken back. Case L1 is now met by the overshoot sink (see "Output left
+high at no load").
 
 In the repair, MF ran on MNCB, a 1:4 copy of PB, and MST was fed from VSNS instead of VIN. Neither
 current depends on VIN, and NC moved by about 1 mV on the step. Three more changes were needed:
@@ -276,9 +279,7 @@ tt and ss_cold).
 On the extracted core MH stopped the operating points of the EN-step bench, of mismatch samples of the
 trim and start-up benches and of the loop bench at some loads from converging: in a failing EN-step
 sample, taking MH alone out of the netlist let Newton converge by gmin stepping at VOUT 1.810 V, while
-taking out the clamps of the output-short repair did not. The hold was taken back, and case L5 stays
-open with its rows. A hold that Newton can pass through (one that cannot pull GATE up in a DC solve)
-is the next thing to try.
+taking out the clamps of the output-short repair did not. The hold was taken back.
 
 What is in the circuit instead removes the sag itself. MTAIL, a 10u/0.5u NMOS between R2 and GND, opens
 the Brokaw tail in shutdown, so the pair draws no base current and VFB stays at the divider's ratio of
@@ -291,8 +292,8 @@ edge as ENB. On the schematic, two enables at 3.3 V from a charged output then p
 from a running macro fell from 1.934 to 1.844 V at ss_cold (scratch runs of ``en_toggle`` and ``en_step``
 on the schematic netlists). Each enable still leaves VOUT about 30 mV high, because the release of the
 emitters from their floating level (0.72 V) couples VFB down by 20 mV through the pair's base-emitter
-capacitance and the error amplifier answers that with a short pull on GATE. Without a sink nothing takes
-the excess back, so the error rows of the case are still missed.
+capacitance and the error amplifier answers that with a short pull on GATE. The overshoot sink (see
+"Output left high at no load") takes that excess back.
 
 ENA starts at 0 V in Newton's first guess, which is the core in shutdown, and from there the extracted
 core fell back to a transient operating point in most regulator benches at tt (VOUT 0.38 V at 20 mA).

@@ -7,13 +7,14 @@ amplifier. Its output drives an adaptive-impedance buffer, which drives the gate
 device, and an rhigh string with five trim segments closes the loop onto the output capacitor.
 
 At no load only the string discharges the output, so a sink beside the pass device pulls VOUT back
-while the error amplifier holds the pass device off.
+while the error amplifier holds the pass device off. In shutdown a switch opens the Brokaw tail, so that
+the divider keeps the ratio of a charged output and an enable does not start from a low VFB.
 
 ```
  VIN ──────┬───────────────┬──────────────────────────────┬──────────
            │               │                              │
       ldo_enable      ldo_startup ─ KICK ─┐          ldo_pass
-      EN ─► ENB        ▲      ▲           ▼          MP, 1:2000 sense
+      EN ─► ENB, ENA   ▲      ▲           ▼          MP, 1:2000 sense
                        PB     VFB    ┌──────────┐ GATE    │
                                      │ ldo_core ├────────►│
                VFB ─────────────────►│ bgea     │◄─ ISNS ─┤
@@ -37,59 +38,62 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml` (as `make check` runs it) on
-the landed circuit, with the core (ldo_bgea and ldo_buffer) simulated from its extracted layout and the
-other blocks from their schematics with estimated wire loads. The corners are tt (2.5 V, 27 C), ss_cold
-(ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V, 85 C, bcs). The run ends SIGNOFF OPEN:
-every locked row is met except the model row, which is not built yet, and the project rows that miss
-are in `signoff/pending`.
+Every figure below comes from one run of `signoff run signoff/ldo.toml -j 4` on the circuit of commit
+22794f7 (the same configuration that `make check` runs), with the core (ldo_bgea and ldo_buffer)
+simulated from its extracted layout and the other blocks from their schematics with estimated wire
+loads. The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot
+(ff, 3.3 V, 85 C, bcs). The run ends SIGNOFF OPEN: every row is met except the model row, which is not
+built yet and is in `signoff/pending`.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 1.70 mV | tt |
-| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 3.54 mV | tt, sample 37 |
-| Output after one trim, over temperature, supply and load | 2.5% or less | 1.02% | ss_cold |
-| No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.66 uA | tt |
-| Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 55.3 degrees | ss_cold, 100 uA |
-| Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 25.5 mV | ff_hot |
-| Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 18.6 mV | ff_hot |
-| Line regulation at 20 mA, 2.5 to 3.3 V | 8 mV or less | 1.09 mV | ff_hot |
-| Start-up, error from 300 us on | 2% or less | 1.84% | tt, no load, 2.5 V |
-| Start-up, highest VOUT | 1.95 V or less | 1.841 V | tt, no load, 2.5 V |
-| Untrimmed output at mid-code, 1 mA | within 2% | 0.095% | tt |
-| Untrimmed output at mid-code, no load and 20 mA | within 4% | 0.66% | ff_hot, 20 mA |
+| Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 2.36 mV | tt |
+| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 3.86 mV | tt, sample 17 |
+| Output after one trim, over temperature, supply and load | 2.5% or less | 0.97% | ss_cold |
+| No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.67 uA | tt |
+| Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 53.2 degrees | ss_cold, 100 uA |
+| Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 28.1 mV | ff_hot |
+| Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 20.4 mV | ff_hot |
+| Line regulation at 20 mA, 2.5 to 3.3 V | 8 mV or less | 0.91 mV | ff_hot |
+| Start-up, error from 300 us on | 2% or less | 1.16% | ss_cold, no load, 3.3 V |
+| Start-up, highest VOUT | 1.95 V or less | 1.846 V | tt, no load, 2.5 V |
+| Untrimmed output at mid-code, 1 mA | within 2% | 0.131% | tt |
+| Untrimmed output at mid-code, no load and 20 mA | within 4% | 0.61% | ff_hot, 20 mA |
 | Model load-step undershoot against the transistors | within 15% | not built | |
 
 The project adds rows of its own, in the same run:
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| npn13G2 VCE during start-up, load step, EN step and VIN dip | 1.2 V or less | 0.94 V | ss_cold, start-up |
-| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.948 V | ss_cold |
+| npn13G2 VCE during start-up, load step, EN step and VIN dip | 1.2 V or less | 0.93 V | ss_cold, start-up |
+| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.855 V | ss_cold |
 | VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.815 V | tt |
-| No-load line step 2.5 to 3.3 V and back, highest VOUT | 1.95 V or less | 1.839 V | ss_cold |
-| No-load line step, error 300 us after each edge | 2% or less | 1.70% | ss_cold |
-| No-load dip to 1.9 V, highest VOUT | 1.95 V or less | 1.888 V | ss_cold |
-| No-load dip to 1.9 V, error 300 us after VIN returns | 2% or less | 4.38%, missed (pending) | ss_cold |
-| Output short through 20 mohm, largest npn13G2 VCE | 1.2 V or less | 1.297 V, missed (pending) | ff_hot, 3.3 V |
-| Output short, pass current at its end and at its peak | 100 mA or less | 62.3 and 64.5 mA | ss_cold, 3.3 V |
-| Output short, error 300 us after release and highest VOUT | 2%, 1.95 V | 1.84%, 1.841 V | tt, 2.5 V |
-| EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 2.054 V, missed (pending) | ss_cold, no load |
-| EN toggled twice, error 300 us after each enable | 2% or less | 13.5%, missed (pending) | ss_cold, no load |
-| String current less pass current, EA driven high, no load | 0 or more | 1.24 uA | ff_hot |
-| Start-up at no load, 10 mismatch samples: peak and error | 1.95 V, 2% | 1.924 V, 1.85% | tt |
-| EN step, 10 mismatch samples: highest VOUT | 1.95 V or less | 1.968 V, missed (pending) | tt, sample 2 |
-| Phase margin at 10 mA, 10 mismatch samples | 45 degrees or more | 59.8 degrees | tt |
-| VOUT at each bench's operating point | 1.7 to 1.9 V | 1.787 to 1.809 V | every bench |
+| No-load line step 2.5 to 3.3 V and back, highest VOUT | 1.95 V or less | 1.832 V | ss_cold |
+| No-load line step, error 300 us after each edge | 2% or less | 1.18% | ss_cold |
+| No-load dip to 1.9 V, highest VOUT | 1.95 V or less | 1.879 V | ss_cold |
+| No-load dip to 1.9 V, error 300 us after VIN returns | 2% or less | 0.60% | tt |
+| Output short through 20 mohm, largest npn13G2 VCE | 1.2 V or less | 1.062 V | ss_cold, 3.3 V |
+| Output short, pass current at its end and at its peak | 100 mA or less | 63.2 and 73.3 mA | ss_cold, 3.3 V |
+| Output short, error 300 us after release and highest VOUT | 2%, 1.95 V | 1.23%, 1.846 V | ss_cold 3.3 V, tt 2.5 V |
+| EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 1.860 V | ss_cold, no load |
+| EN toggled twice, error 300 us after each enable | 2% or less | 0.61% | ff_hot, no load |
+| Current drawn from VOUT held 2% high, no load | 0 or more | 578 uA | ff_hot |
+| Start-up at no load, 10 mismatch samples: peak and error | 1.95 V, 2% | 1.913 V, 1.13% | tt |
+| EN step, 10 mismatch samples: highest VOUT | 1.95 V or less | 1.929 V | tt, sample 7 |
+| Phase margin at 10 mA, 10 mismatch samples | 45 degrees or more | 63.4 degrees | tt |
+| VOUT at each bench's operating point | 1.7 to 1.9 V | 1.788 to 1.810 V | every bench |
+
+With VOUT held 2% high, the string and the overshoot sink together draw 578 uA more than the pass device
+passes, so an output left high at no load comes back within the 300 us that the rows allow.
 
 The core is drawn by `layout/ldo_core.py` from the kit's PCells and fixed cells: a 6 by 6
 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated mirror and cascodes
-with end dummies, and interleaved rppd bars. It measures 100.6 um by 175.6 um (17,672 um2, against a
+with end dummies, and interleaved rppd bars. It measures 99.8 um by 187.9 um (18,750 um2, against a
 target of 20,000 um2). `signoff run signoff/ldo_core.toml` signs it off on its own: the kit's DRC, LVS,
 an EA gain of at least 35 dB on its extraction, and a planted emitter fault that LVS catches. Our own
 check of LU.b and the wide-metal spacing (`make rules`) finds no violation. The regulator benches
 simulate `build/layout/ldo_core.spice`, which is Magic's extraction as `make extract` edits it (the
-Makefile says how and why). EAOUT carries 99 fF of wiring against the 38 fF of C_EA drawn, which makes
+Makefile says how and why). EAOUT carries 106 fF of wiring against the 38 fF of C_EA drawn, which makes
 the loop slower than on the schematic and sets the tight start-up and EN-step figures.
 
 ![Drawn core](doc/ldo_core_layout.png)
