@@ -101,7 +101,18 @@ the loop slower than on the schematic and sets the tight start-up and EN-step fi
 Both planted circuit faults and the layout fault are caught in those runs. The block figures (VB over
 temperature, EA gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are
 in `records/`, each under the command that printed it; they were recorded on the schematic before the
-core was drawn. The review cases and what became of them are in `doc/design_review.rst`, and every
+core was drawn.
+
+`make record-trim-300` trims 300 fixed-seed mismatch samples at tt on the circuit of commit 22794f7
+with the extracted core (`records/trim_300.txt`). The untrimmed output spreads with a sigma of 1.43%, the
+trim uses codes 1 to 28, no sample is beyond its reach, and the worst trimmed error is 3.90 mV (sample
+140). Sample 41 has no figure, because no start point of the trim bench converged there, and it is
+listed in `signoff/pending`. signoff's own line under that record names every block as schematic,
+because a command bench reads its netlist itself. The cells file that the bench includes first holds
+the extracted ldo_core, and ngspice ignores the later hierarchical definition (its log says
+"redefinition of .subckt ldo_core, ignored" in all 300 samples).
+
+The review cases and what became of them are in `doc/design_review.rst`, and every
 failure met while building, with its cause and fix, is in `doc/failures.rst`.
 
 ## Set-up
