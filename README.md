@@ -112,6 +112,16 @@ because a command bench reads its netlist itself. The cells file that the bench 
 the extracted ldo_core, and ngspice ignores the later hierarchical definition (its log says
 "redefinition of .subckt ldo_core, ignored" in all 300 samples).
 
+`make record-crossings` runs the block benches and the regulation, quiescent-current, loop and start-up
+benches of the whole macro at the crossings of the corners (ff at 2.5 V, ss at 85 C, ff at -40 C, sf and
+fs at 27 C, and MOS ss with passives and HBT bcs, MOS ff with them wcs), on the circuit of commit
+22794f7 with the extracted core (`records/crossings.txt`). Every row is met at every crossing. The
+closest are the start-up peak of a mismatch sample (1.938 V at ff with wcs passives) and the untrimmed
+output (2.11% there, against 4%). Three loop runs of mismatch samples fell back to a transient operating
+point and have no phase margin, and the kick-release figure of the start-up block has no value at ff and
+-40 C, because the kick there stops on VFB before the PB current of the bench's ramp releases it. These
+are listed in `signoff/pending`.
+
 The review cases and what became of them are in `doc/design_review.rst`, and every
 failure met while building, with its cause and fix, is in `doc/failures.rst`.
 
