@@ -195,7 +195,8 @@ The repair in ldo_bgea has one part for each:
 CE clamps to the emitters with their gate on the collector were also tried by operating point. They
 conduct in regulation (191 nA at ss_cold), because VCE there is already 0.78 V.
 
-On the extracted core the output short now gives these figures:
+Single-bench runs of ``signoff sim signoff/ldo.toml short`` on the extracted core, before the overshoot
+sink was merged, gave these figures:
 
 =======  =====  ===========  =================  =====================
 Corner   VIN    Largest VCE  Recovery error     Current, end and peak
@@ -347,6 +348,10 @@ Two versions before it failed the operating points on the extracted core:
 
 DET falls only on MREF's current, so the sink lets go a few microseconds after the EA does. The first
 inverter has a strong PMOS and switches near 2.1 V, so DET has less far to fall.
+
+The figures above come from single-bench runs of ``signoff sim`` on the extracted core while the sink was
+designed. The whole run on commit 22794f7 gives a brown-out error of 0.60% and an EN-toggle error of
+0.61% at worst, and a phase margin of 53.2 degrees at ss_cold and 100 uA.
 
 The sink acts whenever the EA has cut MP, at start-up and after a load step down too (settling error of
 the no-load start-up at tt 0.56% against 1.84% before). With VSNS held 2% high and VOUT held at 1.8 V,
