@@ -247,7 +247,10 @@ def trim_from_any_start():
         if run.returncode == 0:
             sys.stdout.write(run.stdout)
             return
-        print(f"note: start point {variant}: {run.stderr.strip().splitlines()[-1] if run.stderr.strip() else run.returncode}")
+        reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else f"exit status {run.returncode}"
+        if "fell back to a transient" not in reason:
+            sys.exit(reason)
+        print(f"note: start point {variant}: {reason}")
     sys.exit("trim bench: no start point converged")
 
 
