@@ -142,9 +142,9 @@ of ``signoff run signoff/ldo.toml`` on commit 22794f7 whose figures are given be
        left 14 to 79 mV high, and only the 1 uA string discharges 1 uF.
      - An overshoot sink: MTOP in ldo_bgea passes current to DET once EAOUT is pinned near VIN, and MSINK
        in ldo_pass then draws 0.6 to 0.8 mA from VOUT (brown-out error 0.60% and line-step error 1.18% at
-       worst on the extracted core, see the design failures). Tried before: the cascode gate follower on a 1:4 copy of PB and a
-       start current from VSNS, C_EA to VIN, and the RUN pull-down off VFB; taken back because the
-       start-up stalled near 1.1 V on the extracted core.
+       worst on the extracted core, see the design failures). Tried before: the cascode gate follower
+       on a 1:4 copy of PB and a start current from VSNS, C_EA to VIN, and the RUN pull-down off VFB;
+       taken back because the start-up stalled near 1.1 V on the extracted core.
      - ``line_step`` and ``vin_dip`` at 1.9 V (rows line_step_peak, line_step_error, line_step_op,
        brownout_peak, brownout_error, brownout_op).
    * - L2

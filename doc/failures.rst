@@ -284,25 +284,28 @@ taking out the clamps of the output-short repair did not. The hold was taken bac
 
 What is in the circuit instead removes the sag itself. MTAIL, a 10u/0.5u NMOS between R2 and GND, opens
 the Brokaw tail in shutdown, so the pair draws no base current and VFB stays at the divider's ratio of
-the charged output (1.05 V at tt instead of 0.73 V). MTAIL alone still let VFB dip by 80 mV at each
-enable, because with a 1 us EN edge it turned on at EN near 0.6 V while ENB still held X and Y at VFB, and
-the two saturated units drew their base current from the divider. The enable block now gives the core a
-buffered enable ENA, the inverse of ENB, on which the PMOS off switches and MTAIL change state on the same
-edge as ENB. On the schematic, two enables at 3.3 V from a charged output then peaked at 1.864 V (tt),
-1.876 V (ss_cold) and 1.851 V (ff_hot), against 1.996, 2.029 and 1.941 V before, and the EN-step peak
-from a running macro fell from 1.934 to 1.844 V at ss_cold (scratch runs of ``en_toggle`` and ``en_step``
-on the schematic netlists). Each enable still leaves VOUT about 30 mV high, because the release of the
-emitters from their floating level (0.72 V) couples VFB down by 20 mV through the pair's base-emitter
-capacitance and the error amplifier answers that with a short pull on GATE. The overshoot sink (see
-"Output left high at no load") takes that excess back.
+the charged output (1.05 V at tt instead of 0.73 V, in a scratch run of ``en_toggle`` on the schematic).
+MTAIL alone still let VFB dip by 80 mV at each enable, because with a 1 us EN edge it turned on at EN
+near 0.6 V while ENB still held X and Y at VFB, and the two saturated units drew their base current from
+the divider. The enable block now gives the core a buffered enable ENA, the inverse of ENB, on which the
+PMOS off switches and MTAIL change state on the same edge as ENB. On the schematic, two enables at 3.3 V
+from a charged output then peaked at 1.864 V (tt), 1.876 V (ss_cold) and 1.851 V (ff_hot), against
+1.996, 2.029 and 1.941 V before, and the EN-step peak from a running macro fell from 1.934 to 1.844 V at
+ss_cold (scratch runs of ``en_toggle`` and ``en_step`` on the schematic netlists). Each enable still
+leaves VOUT about 30 mV high, because the release of the emitters from their floating level (0.72 V)
+couples VFB down by 20 mV through the pair's base-emitter capacitance and the error amplifier answers
+that with a short pull on GATE. The overshoot sink (see "Output left high at no load") takes that excess
+back.
 
 ENA starts at 0 V in Newton's first guess, which is the core in shutdown, and from there the extracted
-core fell back to a transient operating point in most regulator benches at tt (VOUT 0.38 V at 20 mA).
-Every bench therefore starts with ENA high and the tail at 0 V. The start points for X, NC and E1 that
-the trim bench used before made things worse with the tail and were dropped. Four of the 40 trim samples
-at tt still needed another start point, and since a sample cannot be loaded twice in one session, the
-trim bench gives each start point a process of its own, which reads the same seed and draws the same
-sample.
+core fell back to a transient operating point in most regulator benches at tt (VOUT 0.38 V at 20 mA, in
+a whole run of ``signoff run signoff/ldo.toml`` on commit a64f7e6). Every bench therefore starts with
+ENA high and the tail at 0 V, and, once the overshoot sink came in, with its detector DET at 0 V. The
+start points for X, NC and E1 that the trim bench used before made things worse with the tail and were
+dropped. Four of the 40 trim samples at tt still needed another start point, and since a sample cannot
+be loaded twice in one session, the trim bench gives each start point a process of its own, which reads
+the same seed and draws the same sample. The next start point is tried only when the operating point fell
+back to a transient, and any other failure ends the bench.
 
 Overshoot sink on VOUT, tried and removed
 -----------------------------------------

@@ -117,10 +117,11 @@ benches of the whole macro at the crossings of the corners (ff at 2.5 V, ss at 8
 fs at 27 C, and MOS ss with passives and HBT bcs, MOS ff with them wcs), on the circuit of commit
 22794f7 with the extracted core (`records/crossings.txt`). Every row is met at every crossing. The
 closest are the start-up peak of a mismatch sample (1.938 V at ff with wcs passives) and the untrimmed
-output (2.11% there, against 4%). Three loop runs of mismatch samples found no crossover and have no phase
-margin (the one run again, ff at 2.5 V, 10 mA, sample 6, had fallen back to a transient operating point), and the kick-release figure of the start-up block has no value at ff and
--40 C, because the kick there stops on VFB before the PB current of the bench's ramp releases it. These
-are listed in `signoff/pending`.
+output (2.11% there, against 4%). Three loop runs of mismatch samples found no crossover and have no
+phase margin (the one run again, ff at 2.5 V, 10 mA, sample 6, had fallen back to a transient operating
+point), and the kick-release figure of the start-up block has no value at ff and -40 C, because the kick
+there stops on VFB before the PB current of the bench's ramp releases it. These are listed in
+`signoff/pending`.
 
 The review cases and what became of them are in `doc/design_review.rst`, and every
 failure met while building, with its cause and fix, is in `doc/failures.rst`.
