@@ -11,10 +11,10 @@ SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ff_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists generated steptable layout extract rules main check test signoff pending records clean \
+.PHONY: all netlists generated steptable layout extract model rules main check test signoff pending records clean \
 	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
 
-all: netlists steptable layout extract main
+all: netlists steptable layout extract model main
 
 # Netlists
 # xschem needs $HOME/.xschem, and undo in memory for parallel runs
@@ -88,6 +88,13 @@ rules: build/layout/ldo_core.gds
 	$(PYTHON) layout/rules.py build/layout/ldo_core.gds ldo_core | tee build/layout/rules.txt
 	@grep -qx 'lu_b_violations = 0' build/layout/rules.txt && grep -qx 'wide_metal_violations = 0' build/layout/rules.txt
 
+# Verilog-A model of the regulator, compiled by OpenVAF; its parameters are fitted by the model bench
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Main job: the typical-corner regulation and quiescent current
 main: netlists steptable extract
 	$(SIM) regulation --corner tt
@@ -99,7 +106,7 @@ check: netlists steptable layout test rules signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists steptable generated extract
+signoff: netlists steptable generated extract model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -1,0 +1,1 @@
+"""Behavioural model of the LDO and the fit of its parameters."""
