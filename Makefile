@@ -12,7 +12,7 @@ CORNERS := tt ss_cold ff_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all netlists generated steptable layout extract model rules main check test signoff pending records clean \
-	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
+	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300 record-model
 
 all: netlists steptable layout extract model main
 
@@ -113,7 +113,7 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Recorded runs, outside CI; each writes a small table under records/
-records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
+records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300 record-model
 
 record-bgea-temp: netlists extract
 	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
@@ -145,6 +145,11 @@ record-trim-300: netlists extract
 	$(PYTHON) tools/record.py records/trim_300.txt \
 	  "$(SIM) trim -j 3 --corner tt --samples 300 --out build/records/trim_300"
 	$(PYTHON) tools/summarize.py trim records/trim_300.txt build/records/trim_300/spec/trim
+
+# Load steps over a grid of loads and ESR on the model, with its cards fitted at each corner
+record-model: netlists extract model
+	signoff sim $(CONFIG) model -j 3 --out build/records/model
+	$(PYTHON) tools/model_grid.py build/records/model records/model_load_grid.txt
 
 clean:
 	rm -rf build

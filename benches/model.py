@@ -7,7 +7,6 @@ load-step deck on the model and on the transistors.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
+from model.ngspice import SimulationError, finish, simulate, start, stop  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 LOAD_STEP = ROOT / "benches" / "load_step.sp"
@@ -23,9 +23,6 @@ OSDI = ROOT / "build" / "model" / "ldo.osdi"
 ESR = (0.01, 0.1)
 RATIO_SINK = 10
 N_MIRROR = 1.3
-
-# ngspice lines that void a run
-FAILURE = re.compile(r"(?i)\berror\b|aborted|singular matrix|timestep too small|no convergence|not found|transient op")
 
 WRAPPER = """.subckt ldo VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 N1 VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ldo_model
@@ -37,39 +34,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def start(folder, title, body, netlist=True, osdi=None):
-    """One ngspice run in a folder of its own, started in the background."""
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [title]
-    if osdi:
-        lines += [".control", f"pre_osdi {osdi}", ".endc"]
-    lines.append(f'.include "{os.environ["SIGNOFF_HEADER"]}"')
-    if netlist:
-        lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
-    return folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                    stderr=subprocess.PIPE, text=True)
-
-
-def finish(run):
-    """What the run printed, once it has ended without an error."""
-    folder, process = run
-    stdout, stderr = process.communicate()
-    (folder / "run.log").write_text(stdout + stderr)
-    failed = [line for line in (stdout + stderr).splitlines()
-              if FAILURE.search(line) and not line.startswith("Circuit:")]
-    if process.returncode or failed:
-        raise BenchError(f"{folder.name}: ngspice failed: {failed[:2] or process.returncode}")
-    return stdout
-
-
-def simulate(folder, title, body, netlist=True, osdi=None):
-    return finish(start(folder, title, body, netlist, osdi))
+def cells():
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
 def block_bench(folder, name):
     title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
-    return simulate(folder / name, title, body)
+    return simulate(folder / name, title, body, cells())
 
 
 def load_step_deck(esr, model_card=None):
@@ -143,14 +114,11 @@ def main():
         raise BenchError(f"no compiled model at {OSDI.relative_to(ROOT)}; make model builds it")
 
     # the transistors' load steps run while the blocks are fitted
-    transistor_runs = {esr: start(folder / f"transistor_esr_{esr}", *load_step_deck(esr)) for esr in ESR}
+    transistor_runs = {esr: start(folder / f"transistor_esr_{esr}", *load_step_deck(esr), cells()) for esr in ESR}
     try:
         compare(folder, transistor_runs)
     finally:
-        for _, process in transistor_runs.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+        stop(transistor_runs.values())
 
 
 def compare(folder, transistor_runs):
@@ -161,7 +129,7 @@ def compare(folder, transistor_runs):
         print(f"{key} = {params[key]:.6g}")
 
     for esr in ESR:
-        model = undershoot(simulate(folder / f"model_esr_{esr}", *load_step_deck(esr, card), netlist=False, osdi=OSDI))
+        model = undershoot(simulate(folder / f"model_esr_{esr}", *load_step_deck(esr, card), cells()[:1], osdi=OSDI))
         transistor = undershoot(finish(transistor_runs[esr]))
         print(f"note: esr {esr} ohm: undershoot {transistor[0]:.3f} mV on the transistors, {model[0]:.3f} mV on the model; "
               f"overshoot {transistor[1]:.3f} and {model[1]:.3f} mV")
@@ -176,5 +144,5 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     try:
         main()
-    except (BenchError, fit.FitError) as error:
+    except (BenchError, SimulationError, fit.FitError) as error:
         sys.exit(f"model bench: {error}")

@@ -352,6 +352,9 @@ def fit_amplifier(curves, ac_gm, ac_cc, vin, point):
     vfb = np.concatenate([table["scale"] for table in curves.values()])
     eaout = np.concatenate([np.full(table["scale"].size, level) for level, table in curves.items()])
     current = np.concatenate([table["iout"] for table in curves.values()])
+    slope = np.polyfit(vfb, current, 1)[0]
+    if not slope > 0:
+        raise FitError(f"the error amplifier has the wrong sign (output current against VFB {slope:g} A/V)")
     start = {"vref": float(np.median(vfb)), "gm_ea": 2e-6, "gm2_ea": 0.0, "i_ea": 1e-6, "g_ea": 30e-9}
     fixed = {"v_ea": 0.6}
 
@@ -360,8 +363,6 @@ def fit_amplifier(curves, ac_gm, ac_cc, vin, point):
 
     params, _ = levenberg_marquardt(residual, start, positive=("gm_ea", "i_ea", "g_ea"))
     params.update(fixed)
-    if not params["gm_ea"] > 0:
-        raise FitError("the error amplifier has the wrong sign")
 
     # the small-signal gm at the AC point, then the capacitances from both responses
     step = 1e-4
