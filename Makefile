@@ -12,7 +12,8 @@ CORNERS := tt ss_cold ff_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all netlists generated steptable layout extract rules main check test signoff pending records clean \
-	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
+	record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300 \
+	record-datasheet
 
 all: netlists steptable layout extract main
 
@@ -106,7 +107,8 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Recorded runs, outside CI; each writes a small table under records/
-records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300
+records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300 \
+	record-datasheet
 
 record-bgea-temp: netlists extract
 	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
@@ -138,6 +140,29 @@ record-trim-300: netlists extract
 	$(PYTHON) tools/record.py records/trim_300.txt \
 	  "$(SIM) trim -j 3 --corner tt --samples 300 --out build/records/trim_300"
 	$(PYTHON) tools/summarize.py trim records/trim_300.txt build/records/trim_300/spec/trim
+
+# Datasheet figures and curves at the three corners. Each command gets a run folder of its own,
+# because signoff sim empties its --out folder first. Mismatch is left out with --samples 0.
+DATASHEET := build/records/datasheet
+comma := ,
+DATASHEET_TEMPS := -40,-20,0,20,27,40,60,85
+DATASHEET_CURVES := load_step startup dropout load_regulation iq_vin vout_temp
+datasheet_sim = "$(SIM) $(1) -j 2 --samples 0 --corner $(2) $(3) --out $(DATASHEET)/$(1)-$(2)"
+
+record-datasheet: netlists extract
+	$(PYTHON) tools/record.py $(DATASHEET)/runs.txt $(foreach c,$(CORNERS), \
+	  $(call datasheet_sim,dropout,$(c)) \
+	  $(call datasheet_sim,load_regulation,$(c)) \
+	  $(call datasheet_sim,line,$(c)) \
+	  $(call datasheet_sim,line_transient,$(c),--at iload=0$(comma)0.02) \
+	  $(call datasheet_sim,short,$(c),--at vshort=2.5$(comma)3.3) \
+	  $(call datasheet_sim,iq_vin,$(c),--at temp=-40$(comma)27$(comma)85) \
+	  $(call datasheet_sim,regulation,$(c),--at iload=1e-3 --at temp=$(DATASHEET_TEMPS)) \
+	  $(call datasheet_sim,load_step,$(c),--at esr=0.05) \
+	  $(call datasheet_sim,startup,$(c),--at iload=0 --at vramp=2.5))
+	$(PYTHON) tools/curves.py $(DATASHEET)/runs.txt records/datasheet_figures.txt \
+	  --sweep curve_vout_temp=regulation.vout_op_v@temp --by "make record-datasheet"
+	$(PYTHON) tools/plots.py $(DATASHEET_CURVES:%=records/curve_%.txt) --out doc
 
 clean:
 	rm -rf build

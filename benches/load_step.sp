@@ -24,6 +24,12 @@ let undershoot_mv = 1000*(light_v - low_v)
 let overshoot_mv = 1000*(high_v - heavy_v)
 print undershoot_mv overshoot_mv
 
+* VOUT against time for the datasheet
+let vout_v = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata curve_load_step.txt vout_v
+
 * Largest collector-emitter voltage of the Brokaw pair
 let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
 let vce_q2 = v(xdut.xloop.xcore.xbgea.y) - v(xdut.xloop.xcore.xbgea.ve)

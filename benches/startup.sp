@@ -26,6 +26,13 @@ meas tran deviation_v max deviation from=300u to=1m
 let settle_pct = 100*deviation_v/$settled_v
 print settle_pct vout_peak_v
 
+* VIN and VOUT against time for the datasheet
+let vin_v = v(vin)
+let vout_v = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata curve_startup.txt vin_v vout_v
+
 * Largest collector-emitter voltage of the Brokaw pair
 let vce_q1 = v(xdut.xloop.xcore.xbgea.x) - v(xdut.xloop.xcore.xbgea.e1)
 let vce_q2 = v(xdut.xloop.xcore.xbgea.y) - v(xdut.xloop.xcore.xbgea.ve)

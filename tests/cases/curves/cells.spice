@@ -1,0 +1,2 @@
+* The cells of bench demo
+* ldo_core, extracted by the project
