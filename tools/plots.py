@@ -26,7 +26,7 @@ SIGNALS = {"vin": "VIN", "vout": "VOUT", "iq": "IQ", "psrr": "PSRR"}
 # Tables that want more than the defaults: title, and columns that are the same in every block
 STYLES = {
     "curve_startup": {"shared": ["vin_v"]},
-    "vout_temp": {"title": "VOUT at mid-code (16) and 1 mA, untrimmed, over temperature"},
+    "curve_vout_temp": {"title": "VOUT over temperature, untrimmed at code 16, 1 mA"},
 }
 
 

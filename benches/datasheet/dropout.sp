@@ -11,9 +11,11 @@ Iload vout 0 dc 20m
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
 .nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.det)=0
 
-* Dropout is read at the VIN pin, past the board's 10 mV, where VOUT is 2% below its level at 2.5 V
+* Dropout is read at the VIN pin, past the board's 10 mV, where VOUT is 2% below its level at 2.5 V.
+* The sweep stops at 2.0 V, because below about 1.9 V VOUT collapses and the 20 mA source then
+* drives it negative.
 .control
-dc vsup 2.5 1.6 -5m
+dc vsup 2.5 2.0 -5m
 let vout_op_v = v(vout)[0]
 let target_v = 0.98*vout_op_v
 meas dc vin_drop_v find v(vin) when v(vout)=$&target_v fall=1

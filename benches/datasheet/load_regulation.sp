@@ -12,13 +12,13 @@ Iload vout 0 dc 0
 .nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.det)=0
 
 .control
-dc iload 0 20m 1m
+dc iload 0 20m 0.25m
 let vout_op_v = v(vout)[0]
-let load_regulation_mv = 1000*(v(vout)[0] - v(vout)[20])
+let load_regulation_mv = 1000*(v(vout)[0] - v(vout)[80])
 print vout_op_v load_regulation_mv
 
-* VOUT against the load, one point a milliampere
-let load_ma = vector(21)
+* VOUT against the load, four points a milliampere
+let load_ma = vector(81)/4
 let vout_v = v(vout)
 setscale load_ma
 set wr_singlescale
