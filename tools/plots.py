@@ -19,7 +19,8 @@ from curves import RecordError, read_table  # noqa: E402
 
 WIDTH_IN, DPI = 6.0, 100
 UNITS = {"v": "V", "mv": "mV", "uv": "uV", "a": "A", "ma": "mA", "ua": "uA", "na": "nA", "db": "dB",
-         "deg": "deg", "pct": "%", "hz": "Hz", "c": "C", "ohm": "ohm"}
+         "deg": "deg", "pct": "%", "hz": "Hz", "c": "C", "ohm": "ohm", "vrthz": "V/sqrt(Hz)",
+         "nvrthz": "nV/sqrt(Hz)", "uvrthz": "uV/sqrt(Hz)"}
 SCALES = {"time": "s", "frequency": "Hz", "temp": "C"}
 SIGNALS = {"vin": "VIN", "vout": "VOUT", "iq": "IQ", "psrr": "PSRR"}
 
