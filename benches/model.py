@@ -24,11 +24,6 @@ ESR = (0.01, 0.1)
 RATIO_SINK = 10
 N_MIRROR = 1.3
 
-WRAPPER = """.subckt ldo VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-N1 VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ldo_model
-.ends ldo
-"""
-
 
 class BenchError(RuntimeError):
     pass
@@ -56,7 +51,7 @@ def load_step_deck(esr, model_card=None):
         return title, body
     kept = [line for line in body.splitlines()
             if not re.search(r"xdut\.xloop|vce", line) and "spice/ldo.spice" not in line]
-    return title, model_card + WRAPPER + "\n".join(kept) + "\n"
+    return title, model_card + "\n".join(kept) + "\n"
 
 
 def parameters(folder):

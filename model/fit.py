@@ -448,4 +448,8 @@ def model_card(params, name="ldo_model"):
     if bad:
         raise FitError(f"fitted value not finite: {', '.join(bad)}")
     lines = [f".model {name} ldo_va"] + [f"+ {key}={params[key]:.6g}" for key in MODEL_PARAMETERS]
+
+    # the macro's own subcircuit name, so that a deck written for the transistors runs the model
+    lines += [".subckt ldo VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
+              f"N1 VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {name}", ".ends ldo"]
     return "\n".join(lines) + "\n"

@@ -22,10 +22,6 @@ HEAVY = (5e-3, 1e-2, 2e-2)
 ESR = (0.01, 0.05, 0.1)
 OSDI = ROOT / "build" / "model" / "ldo.osdi"
 DECK = ROOT / "benches" / "model" / "load_grid.sp"
-WRAPPER = """.subckt ldo VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-N1 VIN VOUT GND EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ldo_model
-.ends ldo
-"""
 
 
 def commit():
@@ -51,7 +47,7 @@ def main(runs, output):
             sys.exit(f"model_grid: no model card or header under {folder}")
         for light, heavy, esr in itertools.product(LIGHT, HEAVY, ESR):
             deck = body.replace(".param ilight=1e-4 iheavy=2e-2 esr=0.05", f".param ilight={light} iheavy={heavy} esr={esr}")
-            deck = card.read_text() + WRAPPER + f'.include "{ROOT}/benches/board.spice"\n' + deck
+            deck = card.read_text() + f'.include "{ROOT}/benches/board.spice"\n' + deck
             where = Path(runs) / "grid" / f"{corner}_{light}_{heavy}_{esr}"
             try:
                 text = simulate(where, title, deck, (header,), OSDI)
