@@ -79,11 +79,14 @@ bench named beside them as ``signoff sim`` prints it.
      - minor
      - Cc's far end is inside ldo_bgea, which ldo_core cannot reach through its ports.
      - Cc and C_EA are placed inside ldo_bgea.
-     - The netlist of ldo_core; its LVS is not built yet (the drawn core is pending).
+     - The netlist of ldo_core and its LVS (``signoff run signoff/ldo_core.toml``).
    * - R10
      - minor
      - The CPU estimate left out the fault reruns and the analog configuration.
-     - Each fault aims at its cheapest catching row.
+     - Each fault aims at its cheapest catching row: the trim bus at trimmed_output, the Brokaw pair at
+       regulation_corners, the tracking-sink ratio at load_undershoot, the emitter strap at the core's
+       LVS. The model bench runs the transistors' load steps while it fits, so it adds about two
+       minutes a corner.
      - Per-check times in ``build/signoff/ldo/report.json``.
    * - S1
      - blocker
