@@ -1,0 +1,498 @@
+LDO hard macro, 1.80 V 20 mA, IHP SG13G2
+========================================
+
+The macro is a low-quiescent-current linear regulator for an always-on sensor hub. It makes a trimmed
+1.80 V rail of up to 20 mA from a 2.5 to 3.3 V input, on an off-chip 1 uF ceramic capacitor, and draws
+about 3.7 uA with no load. A Brokaw bandgap cell is both the reference and the error amplifier, an
+adaptive-impedance buffer drives the gate of an sg13_hv PMOS pass device, and an rhigh string with five
+trim segments feeds the output back. The output capacitor sets the dominant pole, so the macro needs
+no compensation of its own beyond the current-buffer capacitor inside the core.
+
+Every figure below comes from transistor-level simulation in ngspice with the kit's models. The error
+amplifier and the buffer (the drawn core) are simulated from their extracted layout, and the other
+blocks from their schematics. The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives
+and HBT wcs) and ff_hot (ff, 3.3 V, 85 C, bcs). Where a figure is given at other temperatures or
+supplies, the condition column says so. No silicon has been measured.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 2.5 to 3.3 V
+     - input supply
+   * - VOUT
+     - output
+     - 1.80 V
+     - regulated output, 0 to 20 mA, 1 uF ceramic with 10 to 100 mohm ESR off chip
+   * - GND
+     - supply
+     - 0 V
+     - ground and substrate
+   * - EN
+     - input
+     - VIN level
+     - high enables the regulator, low shuts it down; it must be driven
+   * - TRIM4 to TRIM0
+     - input
+     - VIN level, static
+     - trim code, TRIM4 is the MSB, code 16 is mid-scale
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input voltage VIN
+     - 2.5
+     -
+     - 3.3
+     - V
+   * - Load current
+     - 0
+     -
+     - 20
+     - mA
+   * - Output capacitor
+     -
+     - 1
+     -
+     - uF
+   * - Output capacitor ESR
+     - 10
+     -
+     - 100
+     - mohm
+   * - Junction temperature
+     - -40
+     -
+     - 85
+     - C
+
+Every bench feeds VIN through 0.5 ohm, as a board and bond wire would, and steps the load with 1 us
+edges.
+
+Electrical characteristics
+--------------------------
+
+Min and max are the extremes over the three corners, and typ is tt at 27 C. The source column names
+the run that printed the figure: SO is the whole sign-off run ``signoff run signoff/ldo.toml`` on
+commit 9d7ef0a, DS is ``make record-datasheet`` on commit 8a95e53
+(``records/datasheet_figures.txt``), and T300 is ``make record-trim-300`` on commit 22794f7
+(``records/trim_300.txt``), whose circuit is the one described here. All are extracted-core figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 12
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output error after trim, nominal
+     - 27 C, 2.5 V, 1 mA
+     -
+     - 2.36
+     -
+     - mV
+     - SO
+   * - Output error after trim, 40 mismatch samples
+     - 27 C, 2.5 V, 1 mA, tt
+     - 0.11
+     -
+     - 3.86
+     - mV
+     - SO
+   * - Output error after trim, 300 mismatch samples
+     - 27 C, 2.5 V, 1 mA, tt (299 samples)
+     -
+     -
+     - 3.90
+     - mV
+     - T300
+   * - Output after one trim
+     - -40 to 85 C, 2.5 and 3.3 V, 0 to 20 mA
+     -
+     -
+     - 0.97
+     - %
+     - SO
+   * - Untrimmed output error, code 16
+     - 1 mA, tt
+     -
+     - 0.13
+     -
+     - %
+     - SO
+   * - Untrimmed output error, code 16
+     - 0 and 20 mA, every corner
+     - 0.04
+     -
+     - 0.61
+     - %
+     - SO
+   * - Untrimmed output spread, code 16
+     - mismatch, one sigma, tt
+     -
+     - 1.43
+     -
+     - %
+     - T300
+   * - VOUT over temperature, code 16
+     - -40 to 85 C, 1 mA
+     - 1.7910
+     - 1.8024
+     - 1.8202
+     - V
+     - DS
+   * - No-load supply current
+     - 2.5 V, tt, 27 C
+     -
+     - 3.67
+     -
+     - uA
+     - SO
+   * - No-load supply current
+     - 2.5 V, each corner at its temperature
+     - 2.65
+     - 3.67
+     - 4.99
+     - uA
+     - DS
+   * - No-load supply current
+     - 2.0 to 3.6 V, -40 to 85 C, every process
+     - 2.43
+     -
+     - 5.48
+     - uA
+     - DS
+   * - Dropout voltage, VIN pin less VOUT
+     - 20 mA, VOUT 2% below its level at 2.5 V
+     - 368
+     - 408
+     - 467
+     - mV
+     - DS
+   * - Load regulation
+     - 0 to 20 mA
+     - 9.4
+     - 13.0
+     - 21.5
+     - mV
+     - DS
+   * - Line regulation
+     - 2.5 to 3.3 V, 20 mA
+     - 0.50
+     - 0.64
+     - 0.91
+     - mV
+     - SO
+   * - Line transient, VIN step up
+     - 2.5 to 3.3 V in 1 us, 20 mA
+     - 21.1
+     - 27.0
+     - 30.9
+     - mV
+     - DS
+   * - Line transient, VIN step down
+     - 3.3 to 2.5 V in 1 us, 20 mA
+     - 23.7
+     - 26.6
+     - 30.2
+     - mV
+     - DS
+   * - Line transient, VIN step up
+     - 2.5 to 3.3 V in 1 us, no load
+     - 4.2
+     - 9.8
+     - 17.1
+     - mV
+     - DS
+   * - Line transient, VIN step down
+     - 3.3 to 2.5 V in 1 us, no load
+     - 1.4
+     - 5.7
+     - 5.9
+     - mV
+     - DS
+   * - Load-step undershoot
+     - 0.1 to 20 mA in 1 us, 10 to 100 mohm
+     - 21.3
+     - 25.5
+     - 28.1
+     - mV
+     - SO
+   * - Load-step overshoot
+     - 20 to 0.1 mA in 1 us, 10 to 100 mohm
+     - 17.0
+     - 19.6
+     - 20.4
+     - mV
+     - SO
+   * - Phase margin
+     - 10 uA to 20 mA, 10 and 100 mohm
+     - 53.2
+     -
+     -
+     - deg
+     - SO
+   * - Loop crossover
+     - 20 mA, 50 mohm
+     - 170
+     - 170
+     - 193
+     - kHz
+     - DS
+   * - PSRR at 100 Hz
+     - 0.1 mA
+     - 64.0
+     - 72.6
+     - 72.6
+     - dB
+     - DS
+   * - PSRR at 100 Hz
+     - 20 mA
+     - 53.6
+     - 53.6
+     - 66.8
+     - dB
+     - DS
+   * - PSRR at 10 kHz
+     - 0.1 mA
+     - 33.3
+     - 38.5
+     - 43.6
+     - dB
+     - DS
+   * - PSRR at 10 kHz
+     - 20 mA
+     - 35.5
+     - 41.7
+     - 42.5
+     - dB
+     - DS
+   * - PSRR at 100 kHz
+     - 0.1 mA
+     - 43.0
+     - 47.3
+     - 53.7
+     - dB
+     - DS
+   * - PSRR at 100 kHz
+     - 20 mA
+     - 21.2
+     - 22.4
+     - 26.9
+     - dB
+     - DS
+   * - Output noise, estimate from .noise
+     - 10 Hz to 100 kHz, 0.1 mA
+     - 170
+     - 180
+     - 180
+     - uVrms
+     - DS
+   * - Output noise, estimate from .noise
+     - 10 Hz to 100 kHz, 20 mA
+     - 201
+     - 237
+     - 270
+     - uVrms
+     - DS
+   * - Start-up error from 300 us on
+     - VIN 0 to 2.5 or 3.3 V in 100 us, 0 and 20 mA
+     -
+     -
+     - 1.16
+     - %
+     - SO
+   * - Start-up, highest VOUT
+     - VIN 0 to 2.5 or 3.3 V in 100 us, 0 and 20 mA
+     -
+     -
+     - 1.846
+     - V
+     - SO
+   * - Short-circuit current, end of a 50 us short
+     - 20 mohm to ground, VIN 3.3 V
+     - 47.1
+     - 58.2
+     - 63.2
+     - mA
+     - DS
+   * - Short-circuit current, peak
+     - 20 mohm to ground, VIN 3.3 V
+     - 56.8
+     - 67.8
+     - 73.3
+     - mA
+     - DS
+   * - Short-circuit current, end of a 50 us short
+     - 20 mohm to ground, VIN 2.5 V
+     - 31.8
+     - 40.2
+     - 45.0
+     - mA
+     - DS
+   * - Area of the drawn core
+     - ldo_bgea and ldo_buffer
+     -
+     - 18,750
+     -
+     - um2
+     - SO
+
+The noise figures are estimates from the small-signal ``.noise`` analysis around the operating point.
+ngspice has no periodic noise analysis, and its devices are silent in transient runs. Flicker noise of
+the core's MOS devices dominates below a few kilohertz, and the six PMOS fingers on EAOUT carry about
+40% of the total at 1 kHz.
+
+Typical curves
+--------------
+
+Each plot is generated by ``tools/plots.py`` from the table under ``records/`` that it names, which
+``make record-datasheet`` writes (extracted core, the three corners).
+
+.. figure:: curve_load_step.png
+
+   Load step from 0.1 to 20 mA and back with 1 us edges, 50 mohm ESR.
+
+.. figure:: curve_startup.png
+
+   Start-up with VIN ramped from 0 to 2.5 V in 100 us, no load.
+
+.. figure:: curve_loop.png
+
+   Loop gain and phase by the loop break between VOUT and VSNS at 0.1, 1 and 20 mA, 50 mohm ESR.
+
+.. figure:: curve_psrr.png
+
+   Supply rejection from the supply source to VOUT at 0.1 and 20 mA.
+
+.. figure:: curve_noise.png
+
+   Output noise density at 0.1 and 20 mA (an estimate from ``.noise``).
+
+.. figure:: curve_vout_temp.png
+
+   Untrimmed VOUT at code 16 and 1 mA from -40 to 85 C at each process corner.
+
+.. figure:: curve_iq_vin.png
+
+   No-load supply current against VIN at -40, 27 and 85 C at each process corner.
+
+.. figure:: curve_dropout.png
+
+   VOUT against VIN at 20 mA near dropout.
+
+.. figure:: curve_load_regulation.png
+
+   VOUT against load current from 0 to 20 mA.
+
+Trim
+----
+
+The production trim (``ldo_trim``) reads VOUT once at code 16 and 27 C, 2.5 V, 1 mA, predicts VOUT at
+every code from the divider's step table, and applies the code closest to 1.800 V. One code moves VOUT
+by 0.27 to 0.4%, and the reach is -4.5% to +5.4% about code 16. A part that needs more than that is
+reported with code 0 or 31.
+
+Layout
+------
+
+.. figure:: ldo_core_layout.png
+
+   The drawn core (ldo_bgea and ldo_buffer), 99.8 um by 187.9 um.
+
+The core is drawn by ``layout/ldo_core.py`` from the kit's PCells and fixed cells: a 6 by 6
+common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated mirrors and
+cascodes with end dummies, and interleaved rppd bars. It measures 18,750 um2 and passes the kit's DRC
+and LVS (``signoff run signoff/ldo_core.toml``). The pass device, divider, start-up and enable blocks
+are not drawn yet, so the macro's own area is not known. The plan allowed about 0.05 mm2.
+
+Behavioural model
+-----------------
+
+``model/ldo.va`` is a Verilog-A model of the regulator for system simulation, compiled by OpenVAF
+(``make model``). It has the macro's pins and follows the circuit block by block: the string with its
+trim code and feed-forward capacitor, the Brokaw amplifier as a transconductance with its output
+conductance and C_EA, the current-buffer path through Cc into the cascode source, the buffer's PMOS
+input on its degeneration with the NMOS mirror and its pole, the diode MD, the follower, the
+load-tracking sink and the current limit on GATE, the gate charge, the pass device from weak inversion
+to triode, the overshoot sink, and each block's supply current against VIN and temperature.
+
+The model bench (``python3 benches/model.py``, bench ``model`` in ``signoff/ldo.toml``) fits every
+parameter at each corner from block benches of the extracted core (``benches/model/*.sp``), then runs
+the sign-off load-step deck once on the model and once on the transistors. Its undershoot agrees
+within 7.5% at every corner against the limit of 15%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - ESR (mohm)
+     - Transistors (mV)
+     - Model (mV)
+     - Undershoot error (%)
+     - Overshoot error (%)
+   * - tt
+     - 10
+     - 25.54
+     - 25.94
+     - 1.57
+     - 0.54
+   * - tt
+     - 100
+     - 24.71
+     - 25.16
+     - 1.85
+     - 0.20
+   * - ss_cold
+     - 10
+     - 22.13
+     - 21.28
+     - 3.86
+     - 5.56
+   * - ss_cold
+     - 100
+     - 21.31
+     - 20.48
+     - 3.89
+     - 5.35
+   * - ff_hot
+     - 10
+     - 28.10
+     - 29.79
+     - 6.00
+     - 17.0
+   * - ff_hot
+     - 100
+     - 27.30
+     - 29.36
+     - 7.54
+     - 18.8
+
+The overshoot is printed beside the undershoot, and no limit applies to it. The model overstates it at
+ff_hot by 17 to 19%. We have not traced which part of the model causes that.
+
+``make record-model`` runs the model's load step over a grid of loads and ESR at each corner
+(``records/model_load_grid.txt``). Those figures come from the model alone.

@@ -39,11 +39,12 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/ldo.toml -j 4` on the circuit of commit
-22794f7 (the same configuration that `make check` runs), with the core (ldo_bgea and ldo_buffer)
-simulated from its extracted layout and the other blocks from their schematics with estimated wire
-loads. The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot
-(ff, 3.3 V, 85 C, bcs). The run ends SIGNOFF OPEN: every row is met except the model row, which is not
-built yet and is in `signoff/pending`.
+9d7ef0a (the configuration that `make check` runs), with the core (ldo_bgea and ldo_buffer) simulated
+from its extracted layout and the other blocks from their schematics with estimated wire loads. The
+corners are tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V,
+85 C, bcs). The run ends SIGNOFF PASS, with every row met and every planted fault caught. That run had
+no copy of the locked limits beside it, so its lock check was not applicable, and CI compares the lock.
+The datasheet (`doc/datasheet.rst`) gives the same rows with the figures a user of an LDO looks for.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
@@ -59,7 +60,7 @@ built yet and is in `signoff/pending`.
 | Start-up, highest VOUT | 1.95 V or less | 1.846 V | tt, no load, 2.5 V |
 | Untrimmed output at mid-code, 1 mA | within 2% | 0.131% | tt |
 | Untrimmed output at mid-code, no load and 20 mA | within 4% | 0.61% | ff_hot, 20 mA |
-| Model load-step undershoot against the transistors | within 15% | not built | |
+| Model load-step undershoot against the transistors | within 15% | 7.54% | ff_hot, 100 mohm |
 
 The project adds rows of its own, in the same run:
 
@@ -98,10 +99,33 @@ the loop slower than on the schematic and sets the tight start-up and EN-step fi
 
 ![Drawn core](doc/ldo_core_layout.png)
 
-Both planted circuit faults and the layout fault are caught in those runs. The block figures (VB over
+The three planted circuit faults and the layout fault are caught in those runs: the trim bus wired in
+reverse (trimmed_output, 45.7 mV), Q1 and Q2 exchanged (regulation_corners, 83%), the load-tracking
+sink drawn with ten times its units (load_undershoot, 1.43 V at ff_hot, where the pass device is held
+fully on), and an emitter strap left off its net (the core's LVS). The older block records (VB over
 temperature, EA gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are
-in `records/`, each under the command that printed it; they were recorded on the schematic before the
-core was drawn.
+in `records/`, each under the command that printed it. They were recorded on the schematic before the
+core was drawn, and no figure here is taken from them.
+
+## Behavioural model
+
+`model/ldo.va` is a Verilog-A model of the regulator with the macro's pins, compiled by OpenVAF
+(`make model`). It follows the circuit block by block: the string with its trim code and feed-forward
+capacitor, the Brokaw amplifier as a transconductance with its output conductance and C_EA, Cc into
+the cascode source, the buffer's PMOS input on its degeneration and the NMOS mirror with its pole, the
+diode MD, the follower, the load-tracking sink and the current limit on GATE, the gate charge, the pass
+device from weak inversion to triode, the overshoot sink, and the supply current of each block against
+VIN and temperature.
+
+The bench `model` (`benches/model.py`) fits every parameter at the corner it runs at, from block
+benches of the same extracted netlist (`benches/model/*.sp`, through `model/fit.py`), and then runs the
+sign-off load-step deck on the model and on the transistors. The model's undershoot is within 1.9% at
+tt, 3.9% at ss_cold and 7.5% at ff_hot (the run above). The tracking-sink fault moves the fitted share
+of the sense current from 0.53 to 5.36 at ff_hot and the model's undershoot there from 29.8 to 44 mV
+(`signoff sim signoff/ldo.toml model` on a patched copy of commit 9d7ef0a). At tt and ss_cold the
+patched transistors fall back to transient operating points, which the model bench refuses.
+`make record-model` runs the model's load step over a grid of loads and ESR at each corner
+(`records/model_load_grid.txt`, model figures on commit 850a8a1).
 
 `make record-trim-300` trims 300 fixed-seed mismatch samples at tt on the circuit of commit 22794f7
 with the extracted core (`records/trim_300.txt`). The untrimmed output spreads with a sigma of 1.43%, the
@@ -123,6 +147,11 @@ point), and the kick-release figure of the start-up block has no value at ff and
 there stops on VFB before the PB current of the bench's ramp releases it. These are listed in
 `signoff/pending`.
 
+`make record-datasheet` runs the datasheet benches (`benches/datasheet/`) and the load-step and start-up
+benches at the three corners, on commit 8a95e53 with the extracted core. `tools/curves.py` keeps their
+figures and decimated curves as tables under `records/`, and `tools/plots.py` draws the datasheet's
+plots under `doc/` from those tables.
+
 The review cases and what became of them are in `doc/design_review.rst`, and every
 failure met while building, with its cause and fix, is in `doc/failures.rst`.
 
@@ -132,14 +161,15 @@ The project needs these tools, which the machine image provides:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45 with its shared library, xschem, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45 with its shared library, xschem, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout with its Python module, and Magic and Netgen for the core's extraction.
-- Python 3 with numpy, and pytest for the tests.
+- Python 3 with numpy, and pytest for the tests. The plots of `make record-datasheet` also need
+  matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 Two commands do the rest:
 
 ```
-make          # netlists, step table, and the typical-corner regulation and quiescent-current benches
+make          # netlists, step table, layout, the model, and the typical-corner regulation and iq benches
 make check    # the test command of CI: builds from source and the core's layout, runs the Python tests,
               # the own rule check and signoff run
 ```
@@ -155,12 +185,15 @@ are `make records`; their results are the small tables under `records/`.
 | `spice/` | the hand-written levels above them, one a file: ldo_core, ldo_loop and ldo |
 | `benches/` | the ngspice testbenches of the sign-off rows, and the trim bench |
 | `benches/blocks/` | block benches, run by the recorded make targets and while designing |
+| `benches/model/` | the block benches that the model's parameters are fitted from, and the model's grid deck |
+| `benches/datasheet/` | benches of the datasheet's figures and curves, run by `make record-datasheet` |
+| `model/` | the Verilog-A model, its parameter fit and the ngspice runner that the model bench uses |
 | `layout/` | the drawing script of the core, its picture, and our own LU.b and wide-metal check |
 | `ldo_trim/` | the production trim (numpy) and the generator of its step table |
 | `signoff/` | the sign-off configurations of the regulator and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the trim, the rule check and the record summaries, with their cases, and the planted faults |
-| `tools/` | the record runner and its summary of the crossings and of the 300-sample trim |
-| `doc/` | the design review and the design failures |
+| `tools/` | the record runner, its summaries, the datasheet tables and plots, and the model's grid |
+| `doc/` | the datasheet and its plots, the design review and the design failures |
 
 ## Open items
 
