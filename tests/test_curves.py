@@ -140,3 +140,14 @@ def test_ngspice_error_fails(project):
     log = project[2] / "run.log"
     log.write_text(log.read_text() + "Error: no such vector as v(vsup).\n")
     assert write(project) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_min_and_max_in_either_order(order):
+    def run(corner, temp, value):
+        return curves.Run(bench="demo", folder=Path("."), command=1, corner=corner, vdd=2.5, temp=temp,
+                          point={}, sample=None, core="extracted", figures={"undershoot_mv": [value]})
+
+    runs = [run("tt", 27.0, 25.5), run("ss_cold", -40.0, 22.1), run("ff_hot", 85.0, 28.1)][::order]
+    table = curves.figures_table(runs, ["signoff sim demo"], ["head"])
+    assert "| demo | undershoot_mv |  | 22.1 | 25.5 | 28.1 | ss_cold | ff_hot | 1 |" in table
