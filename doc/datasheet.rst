@@ -362,8 +362,8 @@ commit 9d7ef0a, DS is ``make record-datasheet`` on commit 8a95e53
 
 The noise figures are estimates from the small-signal ``.noise`` analysis around the operating point.
 ngspice has no periodic noise analysis, and its devices are silent in transient runs. Flicker noise of
-the core's MOS devices dominates below a few kilohertz, and the six PMOS fingers on EAOUT carry about
-40% of the total at 1 kHz.
+the core's MOS devices dominates below a few kilohertz, and at tt and 0.1 mA the six PMOS fingers on
+EAOUT carry about 38% of the noise power at 1 kHz.
 
 Typical curves
 --------------
@@ -426,7 +426,8 @@ The core is drawn by ``layout/ldo_core.py`` from the kit's PCells and fixed cell
 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated mirrors and
 cascodes with end dummies, and interleaved rppd bars. It measures 18,750 um2 and passes the kit's DRC
 and LVS (``signoff run signoff/ldo_core.toml``). The pass device, divider, start-up and enable blocks
-are not drawn yet, so the macro's own area is not known. The plan allowed about 0.05 mm2.
+are not drawn yet, so the macro's own area is not known. The target for the whole macro is about
+0.05 mm2.
 
 Behavioural model
 -----------------
