@@ -84,7 +84,8 @@ build/layout/ldo_core.spice: build/layout/ldo_core.gds signoff/ldo_core.toml spi
 doc/ldo_core_layout.png: build/layout/ldo_core.gds layout/snapshot.py
 	$(KLAYOUT) -r layout/snapshot.py
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core; any violation fails
+# Own measurement of LU.b and the wide-metal spacing on the drawn core, by hand; signoff runs the same
+# script as the bench rules, and any violation fails its rows
 rules: build/layout/ldo_core.gds
 	$(PYTHON) layout/rules.py build/layout/ldo_core.gds ldo_core | tee build/layout/rules.txt
 	@grep -qx 'lu_b_violations = 0' build/layout/rules.txt && grep -qx 'wide_metal_violations = 0' build/layout/rules.txt
@@ -102,7 +103,7 @@ main: netlists steptable extract
 	$(SIM) iq --corner tt
 
 # Test command of CI
-check: netlists steptable layout test rules signoff pending
+check: netlists steptable layout test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -192,3 +192,10 @@ of ``signoff run signoff/ldo.toml`` on commit 22794f7 whose figures are given be
      - None needed: the state does not fit the divider, a forced-VOUT sweep shows one solution, and a
        transient from that state returns to 1.795 V within 20 us (see the failure notes).
      - ``second_solution``, a bench with no row.
+   * - T5
+     - minor
+     - The pending list said that signoff takes a command bench's figures only when it reads the
+       netlist, so the LU.b and wide-metal counts were gated by ``make rules`` alone. In
+       ``signoff/ldo.toml`` a command bench with no cell runs, and its figures are judged.
+     - The rule script is the bench ``rules`` there, and the row left the pending list.
+     - Rows rule_lu_b and rule_wide_metal (0 at most) in every sign-off run.

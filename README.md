@@ -92,7 +92,8 @@ common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigit
 with end dummies, and interleaved rppd bars. It measures 99.8 um by 187.9 um (18,750 um2, against a
 target of 20,000 um2). `signoff run signoff/ldo_core.toml` signs it off on its own: the kit's DRC, LVS,
 an EA gain of at least 35 dB on its extraction, and a planted emitter fault that LVS catches. Our own
-check of LU.b and the wide-metal spacing (`make rules`) finds no violation. The regulator benches
+check of LU.b and the wide-metal spacing (bench `rules`, rows rule_lu_b and rule_wide_metal, and
+`make rules` by hand) finds no violation. The regulator benches
 simulate `build/layout/ldo_core.spice`, which is Magic's extraction as `make extract` edits it (the
 Makefile says how and why). EAOUT carries 106 fF of wiring against the 38 fF of C_EA drawn, which makes
 the loop slower than on the schematic and sets the tight start-up and EN-step figures.
