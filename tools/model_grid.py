@@ -51,6 +51,9 @@ def main(runs, output):
             where = Path(runs) / "grid" / f"{corner}_{light}_{heavy}_{esr}"
             try:
                 text = simulate(where, title, deck, (header,), OSDI)
+                start = fit.read_figure(text, "vout_op_v")
+                if not 1.7 <= start <= 1.9:
+                    raise SimulationError(f"VOUT at the operating point is {start:g} V")
                 rows.append((corner, light, heavy, esr, fit.read_figure(text, "undershoot_mv"),
                              fit.read_figure(text, "overshoot_mv")))
             except (SimulationError, fit.FitError) as error:

@@ -9,6 +9,7 @@ Istep vout 0 dc 0 pwl(0 0 20u 0 21u {iheavy - ilight} 120u {iheavy - ilight} 121
 
 .control
 tran 20n 260u
+meas tran vout_op_v find v(vout) at=0
 meas tran light_v avg v(vout) from=10u to=20u
 meas tran heavy_v avg v(vout) from=110u to=120u
 meas tran low_v min v(vout) from=20u to=120u
