@@ -427,7 +427,8 @@ benches reach the core through ldo and ldo_loop, so ``make extract`` puts the do
 Model: a second solution with VOUT far above VIN
 ------------------------------------------------
 
-The first cut of the Verilog-A model settled at VOUT 42 V in the load-step deck at tt. Its pass device
+The first cut of the Verilog-A model settled at VOUT 42 V in the load-step deck at tt (the model bench,
+``python3 benches/model.py`` at tt, before commit 193fada). Its pass device
 carried channel-length modulation as ``1 + lambda VSD``, and with VSD near -40 V that factor crossed
 zero, so the reverse current of MP vanished there and Newton found an equilibrium. The factor now uses
 VSD only where it is positive (``max(VSD, 0)``), in the model and in the fit alike, and the operating
@@ -436,7 +437,8 @@ point lands at 1.8048 V against 1.8045 V on the transistors.
 Model: sinks that pull their nodes below ground
 -----------------------------------------------
 
-The next cut settled at VOUT of -6.6 V. The buffer's sinks on GATE and the overshoot sink on VOUT were
+The next cut settled at VOUT of -6.6 V (the same bench, ``signoff sim signoff/ldo.toml model --corner
+tt``). The buffer's sinks on GATE and the overshoot sink on VOUT were
 current sources with no drain voltage in them, so they kept drawing current through zero volts. Each
 NMOS sink now falls off as its drain nears ground (a factor ``tanh(V / 0.1 V)``), as a transistor leaves
 saturation.
@@ -444,7 +446,8 @@ saturation.
 Model: the curvature of the amplifier turned its drive round
 ------------------------------------------------------------
 
-At ss_cold the model's operating point had VFB near 0 V and EAOUT at 42 V. The amplifier's output
+At ss_cold the model's operating point had VFB near 0 V and EAOUT at 42 V (``signoff sim
+signoff/ldo.toml model --corner ss_cold,ff_hot``, before commit 193fada). The amplifier's output
 current carries a quadratic term fitted over VFB of 0.98 to 1.12 V, and far below that span the square
 outgrew the linear term and reversed the drive. The quadratic term now acts on ``0.1 tanh((VFB -
 VREF) / 0.1 V)``, so it stays bounded, and the fit uses the same expression.
@@ -452,8 +455,8 @@ VREF) / 0.1 V)``, so it stays bounded, and the fit uses the same expression.
 Model: a transient that stalled at ss_cold
 ------------------------------------------
 
-With every parameter fitted at ss_cold, the model's load step at 100 mohm ran for 14 minutes without
-ending, while the same deck at 10 mohm took under a second. Small changes to any of several parameters
+With every parameter fitted at ss_cold (``signoff sim signoff/ldo.toml model --corner ss_cold``, before
+commit 193fada), the model's load step at 100 mohm ran for 14 minutes without ending, while the same deck at 10 mohm took under a second. Small changes to any of several parameters
 (the mirror capacitance, the gate capacitance, the node capacitance of X) let it finish, so the model
 sat on a numerically fragile point rather than on a wrong one. The gate capacitance was written as
 ``C(VSG) ddt(VSG)``, which OpenVAF turns into an implicit equation. It is now a charge with a closed form
@@ -466,3 +469,13 @@ Model bench: an ngspice variable named temp
 The block-current deck loops over temperatures, and with the loop variable named ``temp`` ngspice
 answered ``bad type given for option temp`` on every ``option temp=...`` line, because options and
 variables share one name space. The loop variable is now ``celsius``.
+
+Datasheet benches: a start point and a noise input
+--------------------------------------------------
+
+The first whole run of ``make record-datasheet`` stopped at the no-load current bench (``iq_vin``) at tt,
+85 C and 3.0 V, where the operating point fell back to a transient and left VOUT at 0.46 V. The bench
+had started ENA at VIN, and the usual start of 2.5 V converges there, so the bench now starts ENA at
+2.5 V and solves a point again with ENA at VIN only when its VOUT is off. The noise bench first
+aborted with "Too many iterations without convergence", which ngspice prints when the input source of
+``.noise`` has no AC value, so the supply source now carries ``ac 1``.
