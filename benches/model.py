@@ -60,7 +60,7 @@ def parameters(folder):
     params = {"ratio_sink": RATIO_SINK, "n_mirror": N_MIRROR}
 
     # pass device, buffer and sense path
-    log = block_bench(folder, "devices")
+    block_bench(folder, "devices")
     where = folder / "devices"
     curves = {vsd: fit.read_table(where / f"pass_{vsd}", ["vsg", "imp", "isense"]) for vsd in (0.1, 0.2, 0.4, 0.7, 1.0, 1.5)}
     params.update(fit.fit_pass(curves, ut))
