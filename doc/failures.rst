@@ -479,3 +479,58 @@ had started ENA at VIN, and the usual start of 2.5 V converges there, so the ben
 2.5 V and solves a point again with ENA at VIN only when its VOUT is off. The noise bench first
 aborted with "Too many iterations without convergence", which ngspice prints when the input source of
 ``.noise`` has no AC value, so the supply source now carries ``ac 1``.
+
+Short enables charged a running output
+--------------------------------------
+
+EN pulsed at 3.3 V with 20 uA of load, 20 us high every 100 us, raised VOUT at each enable: at tt it
+read 1.850 V at the 3rd enable edge and 1.903 V at the 21st, against an operating point of 1.806 V, and
+peaked at 1.916 V (``signoff sim signoff/ldo.toml en_pulses --corner tt`` on commit 80f822c). At each
+enable EAOUT fell from VIN to 1.87 V within half a microsecond, because the Brokaw collectors start
+pulling before the PMOS mirror does, and the buffer took GATE down to 1.1 V for about a microsecond.
+MP then drew 39 mA from VIN. The overshoot sink takes back about 8 mV in the 17 us that such a pulse
+leaves it, so the output ratcheted up pulse by pulse until the sink and the pull balanced near 1.9 V.
+
+MU in ldo_pass now holds GATE at VIN for 5 to 10 us after every enable. It is driven by ENH, a delayed
+copy of ENA: MDN, a 0.5u/400u NMOS, discharges a 10u/20u MOS capacitor once ENA is high, and MDP
+recharges it at once when ENA falls. The EA has settled with MP cut by the time the hold ends, so an
+output that is already in regulation sees no pull, and an enable shorter than the hold never releases
+GATE. A first timer with MDN of 0.5u/100u and a 10u/10u capacitor held GATE for only 1 us and still let
+the buffer pull GATE to 1.1 V at tt. The timer node sits at 0 V in regulation, the side to which gmin
+stepping pulls a weak node, so it does not repeat the convergence trouble of the hold tried for L5,
+whose node sat at VIN.
+
+With the hold, the 20 pulses at tt peak at the operating point itself (1.8065 V) and leave VOUT 0.7% low
+at the last enable edge, because the 20 uA load discharges the output while the macro is off and the EA
+has not taken GATE down yet when EN falls again. The EA recovers within 300 us of the last enable
+(``en_pulses`` at tt and ff_hot, and 10 mismatch samples at tt, on the extracted core).
+
+Enable lines that switched too fast for the transient
+-----------------------------------------------------
+
+The new EN input snaps in tens of nanoseconds, and with the enable inverters of 1u/0.5u and 0.5u/0.5u
+behind it ENB and ENA switched the core just as fast. The EN pulse train at tt then stopped with
+"timestep too small" on a Q1 unit at the third disable with a 1 us largest step, and at the 13th with a
+0.2 us one, although the circuit was only shutting down. A 20 ns largest step got through, so the
+trouble was numerical. With 4 um channels in both enable inverters, ENB and ENA switch the core over
+about 0.2 us, as a 1 us EN edge did with the old inverter, and all 21 disables run with a 1 us step at
+tt and ff_hot. Slowing only the hold timer's recharge also got through 900 us but stopped at 1.71 ms.
+
+ENA started at 2.5 V with VIN at 3.3 V
+--------------------------------------
+
+The benches started ENA at 2.5 V whatever their supply. With the new enable block, 4 of 10 mismatch
+samples of ``en_pulses`` at tt (VIN 3.3 V) fell back to a transient operating point. At 2.5 V the
+slow enable inverter half drives the hysteresis switch and the core's PMOS switches. Started at the
+bench's own VIN, all 4 converged, so every bench now starts ENA at its supply and ENB at 0 V.
+
+A DC step from shutdown into regulation
+---------------------------------------
+
+The first ``en_level`` swept EN up and down in DC. In 5 of its 12 runs over the three corners a DC point
+failed, either where the enable starts the regulator from shutdown or at the first point of the sweep
+down. The bench now ramps EN up at 1 V/ms from the shutdown operating point and stops where the input
+stage decides (X at half of VIN), so the regulator's start, which the start-up benches judge, is not
+run there. Below that point the ramp reads as DC within a few millivolts (0.98 V in a DC sweep of the
+enable block alone at tt and 3.3 V against 0.99 V on the ramp). The falling threshold and the
+enabled branch come from a DC sweep down from the enabled operating point.

@@ -85,6 +85,7 @@ module ldo_va(vin, vout, gnd, en, trim4, trim3, trim2, trim1, trim0);
 
     // levels at which the pins and the supply switch the model
     parameter real v_supply_on = 1.5;
+    parameter real v_en_on = 0.85;  // one EN level, between the macro's two thresholds at tt
     parameter real r_shutdown = 10e3 from (0:inf);
 
     real ut, dt, dv, on, code, bend, gate_room, out_room, r_dn, drive, vsg, vsd, vp, overdrive;
@@ -125,7 +126,7 @@ module ldo_va(vin, vout, gnd, en, trim4, trim3, trim2, trim1, trim0);
         ut = $vt;
         dt = $temperature - 300.15;
         dv = V(vin, gnd) - 2.5;
-        on = sigmoid((V(vin, gnd) - v_supply_on) / 0.05) * sigmoid((V(en, gnd) - 0.5 * V(vin, gnd)) / 0.05);
+        on = sigmoid((V(vin, gnd) - v_supply_on) / 0.05) * sigmoid((V(en, gnd) - v_en_on) / 0.02);
 
         // divider with its trim code
         code = 16 * sigmoid((V(trim4, gnd) - 0.5 * V(vin, gnd)) / 0.05)

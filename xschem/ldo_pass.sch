@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Pass device. MP and its 1:2000 sense copy MS share VIN and GATE, and MS feeds ISNS in the buffer.
-MU pulls GATE to VIN while EN is low. The overshoot sink pulls VOUT down while the EA has cut MP.} -300 -260 0 0 0.35 0.35 {}
+MU pulls GATE to VIN while ENH, the delayed buffered enable, is low. The overshoot sink pulls VOUT down while the EA has cut MP.} -300 -260 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -140 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=GATE}
 C {opin.sym} -300 -100 0 0 {name=p4 lab=ISNS}
-C {ipin.sym} -300 -80 0 0 {name=p5 lab=EN}
+C {ipin.sym} -300 -80 0 0 {name=p5 lab=ENH}
 C {iopin.sym} -300 -60 0 0 {name=p6 lab=GND}
 C {ipin.sym} -300 -40 0 0 {name=p7 lab=PB}
 C {ipin.sym} -300 -20 0 0 {name=p8 lab=ENB}
@@ -31,10 +31,10 @@ T {sense copy, W / 2000 at the same L. The narrow finger runs 10 to 50% above
 the ideal ratio (MP / ISNS is 1300 at no load, 1700 at 20 mA, 1800 saturated)} 60 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 180 0 0 {name=MU l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l9 lab=VIN}
-C {lab_pin.sym} -20 180 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} -20 180 0 0 {name=l10 lab=ENH}
 C {lab_pin.sym} 20 210 0 1 {name=l11 lab=GATE}
 C {lab_pin.sym} 20 180 0 1 {name=l12 lab=VIN}
-T {shutdown pull-up, 4u/1u, holds GATE at VIN while EN is low} 60 160 0 0 0.25 0.25 {}
+T {shutdown pull-up, 4u/1u, holds GATE at VIN while ENH is low, in shutdown and for the hold after an enable} 60 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -120 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 600 -150 0 1 {name=l13 lab=GATE}
 C {lab_pin.sym} 600 -90 0 1 {name=l14 lab=VIN}

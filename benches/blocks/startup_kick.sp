@@ -11,7 +11,7 @@ Vblock VIN VBLOCK 0
 Ven EN_SRC 0 PULSE(0 {en*vdd} 10u 1u 1u 1 2)
 Ren EN_SRC EN 1k
 Venable VIN VENABLE 0
-xenable VENABLE 0 EN ENB ENA ldo_enable
+xenable VENABLE 0 EN ENB ENA ENH ldo_enable
 
 Vvfb VFB_SRC 0 PWL(0 {vfb} 100u {vfb} 2.1m {vfb + vramp_fb})
 Rvfb VFB_SRC VFB 400k

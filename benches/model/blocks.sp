@@ -8,14 +8,14 @@ vmstart vin vin_start 0
 vmcore vin vin_core 0
 vmpass vin vin_pass 0
 
-xenable vin_enable 0 vin enb ena ldo_enable
+xenable vin_enable 0 vin enb ena enh ldo_enable
 xstartup vin_start 0 pb vfb kick enb ldo_startup
 xcore vin_core 0 vfb vout gate isns pb kick enb ena det ldo_core
-xpass vin_pass vout gate isns vin 0 pb enb det ldo_pass
+xpass vin_pass vout gate isns enh 0 pb enb det ldo_pass
 xdivider vout vfb 0 vin 0 0 0 0 ldo_divider
 cout vout 0 1u
 
-.nodeset v(vout)=1.8 v(vfb)=1.06 v(kick)=0 v(xcore.xbgea.tail)=0 v(ena)={vdd} v(det)=0
+.nodeset v(vout)=1.8 v(vfb)=1.06 v(kick)=0 v(xcore.xbgea.tail)=0 v(ena)={vdd} v(enb)=0 v(det)=0
 
 .control
 save all @n.xpass.xmp.nsg13_hv_pmos[ids]
