@@ -12,7 +12,7 @@ Vtrain train 0 dc 3.3 pulse(3.3 0 10u 1u 1u 79u 100u)
 Ben en 0 v = max(v(train), 3.3*min(max((time - 2090u)/1u, 0), 1))
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=3.3 v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=3.3 v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)=3.3 v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)=3.3 v(xdut.xloop.det)=0
 
 .control
 op

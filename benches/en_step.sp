@@ -12,7 +12,7 @@ xcold vin_cold vout_cold 0 en_cold vin_cold 0 0 0 0 ldo
 xwarm vin_warm vout_warm 0 en_warm vin_warm 0 0 0 0 ldo
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(xcold.xloop.xenable.x)=3.3 v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.xcore.xbgea.tail)=0 v(xwarm.xloop.ena)=3.3 v(xwarm.xloop.enb)=0 v(xwarm.xloop.det)=0
+.nodeset v(xcold.xloop.xenable.x)=3.3 v(xcold.xloop.xenable.n1)=0 v(xcold.xloop.enb)=3.3 v(xcold.xloop.ena)=0 v(xcold.xloop.xenable.d)=3.3 v(xcold.xloop.enh)=0 v(vout_warm)=1.8 v(xwarm.xloop.vfb)=1.06 v(xwarm.xloop.kick)=0 v(xwarm.xloop.xcore.xbgea.tail)=0 v(xwarm.xloop.ena)=3.3 v(xwarm.xloop.enb)=0 v(xwarm.xloop.xenable.x)=0 v(xwarm.xloop.xenable.n1)=3.3 v(xwarm.xloop.xenable.d)=0 v(xwarm.xloop.enh)=3.3 v(xwarm.xloop.det)=0
 
 .control
 tran 100n 500u

@@ -10,7 +10,7 @@ Rlight vout 0 18k
 Istep vout 0 dc 0 pwl(0 0 20u 0 21u 19.9m 120u 19.9m 121u 0)
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vdd} v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vdd} v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={vdd} v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)={vdd} v(xdut.xloop.det)=0
 
 * Both figures are taken from the level before each edge, so they include the static load regulation
 .control

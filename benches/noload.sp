@@ -10,7 +10,7 @@ Vout vout 0 dc 1.8
 Vsense vsns 0 dc 1.836
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(xdut.vfb)=1.09 v(xdut.kick)=0 v(xdut.xcore.xbgea.tail)=0 v(xdut.ena)={vdd} v(xdut.enb)=0 v(xdut.det)=0
+.nodeset v(xdut.vfb)=1.09 v(xdut.kick)=0 v(xdut.xcore.xbgea.tail)=0 v(xdut.ena)={vdd} v(xdut.enb)=0 v(xdut.xenable.x)=0 v(xdut.xenable.n1)={vdd} v(xdut.xenable.d)=0 v(xdut.enh)={vdd} v(xdut.det)=0
 
 .control
 op

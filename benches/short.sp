@@ -13,7 +13,7 @@ Vshort ctl 0 dc 0 pwl(0 0 20u 0 21u 1 70u 1 71u 0)
 Bshort vout 0 i = v(vout)*v(ctl)/0.02
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vshort} v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vshort} v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={vshort} v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)={vshort} v(xdut.xloop.det)=0
 
 * Recovery is read 300 us after the release, against the operating point
 .control

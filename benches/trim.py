@@ -47,7 +47,7 @@ Rload vout 0 {load_ohm}
 # The Brokaw tail, the buffered enables and the sink detector get a start too: from ENA at 0 V Newton
 # begins with the core in shutdown, and the extracted core then falls back to a transient
 START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
-         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vin} v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0")
+         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vin} v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={vin} v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)={vin} v(xdut.xloop.det)=0")
 
 # More start points, tried in turn where a nominal run's operating point falls back to a transient
 NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",

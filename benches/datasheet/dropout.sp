@@ -9,7 +9,7 @@ Iload vout 0 dc 20m
 .save v(vsup) v(vin) v(vout)
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)=2.5 v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)=2.5 v(xdut.xloop.det)=0
 
 * Dropout is read at the VIN pin, past the board's 10 mV, where VOUT is 2% below its level at 2.5 V.
 * The sweep stops at 2.0 V, because below about 1.9 V VOUT collapses and the 20 mA source then

@@ -9,7 +9,7 @@ xdut vin vout 0 vin vin 0 0 0 0 ldo
 .save v(vout) i(vsup)
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={ena_start} v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={ena_start} v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={ena_start} v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)={ena_start} v(xdut.xloop.det)=0
 
 * Each supply gets its own operating point and a transient from it, as in the iq bench, because
 * the self-biased core must start where it settles. Index 2 of the list is 2.5 V.

@@ -11,7 +11,7 @@ Rload vout 0 {1.8/max(iload, 1e-9)}
 .save v(vout)
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0
+.nodeset v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)=2.5 v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)=2.5 v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)=2.5 v(xdut.xloop.det)=0
 
 * Each deviation is taken from the level just before its edge. At no load VOUT is still settling
 * 300 us after the rising edge, so the falling edge starts from that level, not from the final one.

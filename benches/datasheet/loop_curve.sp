@@ -9,7 +9,7 @@ xdut vin vout vsns 0 vin vin 0 0 0 0 ldo_loop
 Rload vout 0 {1.8/max(iload, 1e-9)}
 
 * Newton needs a start near regulation; the start-up itself is judged by the startup bench
-.nodeset v(vout)=1.8 v(xdut.vfb)=1.06 v(xdut.kick)=0 v(xdut.xcore.xbgea.tail)=0 v(xdut.ena)={vdd} v(xdut.enb)=0 v(xdut.det)=0
+.nodeset v(vout)=1.8 v(xdut.vfb)=1.06 v(xdut.kick)=0 v(xdut.xcore.xbgea.tail)=0 v(xdut.ena)={vdd} v(xdut.enb)=0 v(xdut.xenable.x)=0 v(xdut.xenable.n1)={vdd} v(xdut.xenable.d)=0 v(xdut.enh)={vdd} v(xdut.det)=0
 
 * Loop break, as in the loop bench
 Vbreak vsns vout dc 0 ac 1

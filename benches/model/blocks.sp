@@ -15,7 +15,7 @@ xpass vin_pass vout gate isns enh 0 pb enb det ldo_pass
 xdivider vout vfb 0 vin 0 0 0 0 ldo_divider
 cout vout 0 1u
 
-.nodeset v(vout)=1.8 v(vfb)=1.06 v(kick)=0 v(xcore.xbgea.tail)=0 v(ena)={vdd} v(enb)=0 v(det)=0
+.nodeset v(vout)=1.8 v(vfb)=1.06 v(kick)=0 v(xcore.xbgea.tail)=0 v(ena)={vdd} v(enb)=0 v(xenable.x)=0 v(xenable.n1)={vdd} v(xenable.d)=0 v(enh)={vdd} v(det)=0
 
 .control
 save all @n.xpass.xmp.nsg13_hv_pmos[ids]
