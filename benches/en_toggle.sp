@@ -19,7 +19,7 @@ let settled = v(vout)
 set settled_v = "$&settled"
 echo "vout_op_v = $settled_v"
 reset
-tran 100n 1042u
+tran 100n 1042u 0 100n
 meas tran vout_peak_v max v(vout)
 meas tran first_v find v(vout) at=521u
 meas tran second_v find v(vout) at=1041u

@@ -83,7 +83,7 @@ alterparam en=1
 alterparam vfb=0.5
 alterparam vramp_fb=0.6
 reset
-tran 1u 2.1m
+tran 1u 2.1m 0 0.5u
 meas tran kick_start find i(vkick) at=90u
 let kick_half = kick_start / 2
 meas tran vfb_half find v(vfb) when i(vkick)=kick_half fall=1
@@ -93,7 +93,7 @@ alterparam vfb=0
 alterparam vramp_fb=0
 alterparam iramp=1u
 reset
-tran 1u 2.1m
+tran 1u 2.1m 0 0.5u
 meas tran kick_start find i(vkick) at=90u
 let kick_half = kick_start / 2
 meas tran t_half when i(vkick)=kick_half fall=1
