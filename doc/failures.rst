@@ -534,3 +534,72 @@ stage decides (X at half of VIN), so the regulator's start, which the start-up b
 run there. Below that point the ramp reads as DC within a few millivolts (0.98 V in a DC sweep of the
 enable block alone at tt and 3.3 V against 0.99 V on the ramp). The falling threshold and the
 enabled branch come from a DC sweep down from the enabled operating point.
+
+Operating points that fell back on mismatch samples
+---------------------------------------------------
+
+Sample 41 of ``make record-trim-300`` and three loop runs of ``make record-crossings`` fell back to a
+transient operating point from every start point, and the review found the no-load point at ff_hot
+converging only from the benches' start points. To see how often this happens, we solved the operating
+point of the regulation deck at the three corners and at loads of 0, 10 uA, 100 uA, 1 mA, 10 mA and
+20 mA, nominal and on 29 mismatch samples (540 points, scratch runs of the deck under build/). From the
+benches' start points 13 of them fell back, and each ended at VOUT of 0.38 to 0.97 V with GATE below
+1 V, which is the transient operating point stopping in the middle of a start-up.
+
+More start points only moved the failures about:
+
+==============================================  ==========
+Start points added to the benches' own          Fell back
+==============================================  ==========
+none                                            13 of 540
+GATE at VIN - 0.4 V                             21 of 180
+GATE at VIN - 0.3 V and EAOUT at VIN - 0.2 V    6 of 126
+EAOUT at VIN - 0.3 V                            9 of 540
+EAOUT at VIN - 0.2 V                            9 of 180
+EAOUT at VIN - 0.4 V                            4 of 180
+RUN of the start-up block at VIN                5 of 540
+RUN at VIN and EAOUT at VIN - 0.3 V             34 of 540
+==============================================  ==========
+
+The smaller sets are the nominal point and the first 9 samples (180), and the nominal point and the first
+5 samples at seven loads (126). Each failing point had failed dynamic gmin stepping, true gmin stepping
+and source stepping in turn, and ngspice gives each gmin or source step at most itl2 iterations, 50 by
+default. With ``itl2=200`` in the options of ``signoff/ldo.toml`` none of the 540 points fell back. With
+GATE and EAOUT started near VIN as well, one did (ff_hot, no load, sample 4), so the benches keep the
+start points they had.
+
+With that option, sample 41 of the trim at tt converges from the first start point and trims to 1.25 mV
+at code 20, and the three loop runs of the crossings (ff at 2.5 V, 10 and 12.6 mA, sample 6, and tt-sf,
+12.6 mA, sample 8) converge with phase margins of 64.6, 64.9 and 64.4 degrees. The same runs without it
+still fell back, at VOUT of 0.80, 0.80 and 0.41 V. In ``signoff sim signoff/ldo.toml trim --corner tt
+--samples 40`` no sample needed a second start point, and ``trim_corners`` no longer needs the
+temperature sweep at ff_hot. Each bench of ``signoff/ldo.toml`` run alone at the three corners gives
+the figures that the README quotes from the last whole run.
+
+Load released to an open output
+-------------------------------
+
+The first cut of the ``release`` bench drew 20 mA through a current source in the operating point of
+its transient and stepped it to 0. At ff_hot that point failed Newton, gmin and source stepping, and the
+transient operating point stopped with "timestep too small" on the Q1 unit x142 (``signoff sim
+signoff/ldo.toml release --corner ff_hot``). A current source keeps drawing 20 mA while the loop is not
+yet up, so a search that passes through a low VOUT drags the output below ground. The 20 mA solution
+itself, given as the start of GATE and EAOUT (1.61 and 2.36 V), fell back to VOUT of -1.96 V, and with
+``itl2=200`` the nominal point converged but mismatch sample 3 of 10 at tt still fell back, to -16.6 V.
+
+The bench now solves only the no-load point, which is also the reference of its error, and the
+transient loads the output itself with 20 mA from 21 to 120 us before the release at 121 us. VOUT just
+before the release equals the 20 mA operating point of the regulation bench at every corner (1.7957,
+1.7993 and 1.7890 V). The bench needed no largest step of its own, and its default is 20 ns.
+
+Largest step of long transients
+-------------------------------
+
+Unless told otherwise, ngspice takes the print step of a transient as its largest step, and it stops
+with "timestep too small" below 1e-11 of the largest step. A 2 ms EN ramp at ff_hot (EN from 0 to 3.3 V
+between 0.1 and 2.1 ms, scratch deck under build/) with a largest step of 1 us stopped on the Q1 unit
+x142 at 1.13 ms, with EN near 1.7 V, at no load and at 20 mA, and on one of three mismatch samples. With
+0.5 us it ran nominally and on nine samples at no load and on three at 20 mA, and 0.2 and 0.1 us gave
+the same peak within 0.2 mV. The two 2.1 ms transients of ``startup_kick``, whose print step of 1 us was
+their largest step, now take 0.5 us, and their release points move by less than 0.02%. ``en_toggle``
+names its largest step of 100 ns.
