@@ -46,12 +46,16 @@ Rload vout 0 {load_ohm}
 
 # The Brokaw tail, the buffered enables and the sink detector get a start too: from ENA at 0 V Newton
 # begins with the core in shutdown, and the extracted core then falls back to a transient
-START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 "
-         "v(xdut.xloop.xcore.xbgea.tail)=0 v(xdut.xloop.ena)={vin} v(xdut.xloop.enb)=0 v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={vin} v(xdut.xloop.xenable.d)=0 v(xdut.xloop.enh)={vin} v(xdut.xloop.det)=0")
+START = ("v(vout)=1.8 v(xdut.xloop.vfb)=1.06 v(xdut.xloop.kick)=0 v(xdut.xloop.xcore.xbgea.tail)=0 "
+         "v(xdut.xloop.ena)={vin} v(xdut.xloop.enb)=0 v(xdut.xloop.det)=0")
 
-# More start points, tried in turn where a nominal run's operating point falls back to a transient
-NODESETS = ("", "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.xcore.eaout)={eaout}",
-            "v(xdut.xloop.pb)={pb}", "v(xdut.xloop.gate)={gate}")
+# More start points, tried in turn where a run's operating point falls back to a transient. The first
+# gives the enable block's own nodes a start, as the other benches do.
+ENABLE = ("v(xdut.xloop.xenable.x)=0 v(xdut.xloop.xenable.n1)={vin} v(xdut.xloop.xenable.d)=0 "
+          "v(xdut.xloop.enh)={vin}")
+NODESETS = (ENABLE, "", f"{ENABLE} v(xdut.xloop.xcore.eaout)={{eaout}}", "v(xdut.xloop.xcore.eaout)={eaout}",
+            "v(xdut.xloop.xcore.eaout)={eaout} v(xdut.xloop.pb)={pb}", "v(xdut.xloop.pb)={pb}",
+            "v(xdut.xloop.gate)={gate}")
 
 # Temperatures at which a nominal run converged, by supply and load
 SOLVED = {}
@@ -150,7 +154,7 @@ def vout(spice):
 
 def write_deck(folder, variant=0, vin=TRIM_CONDITION["vin"]):
     straps = "\n".join(f"Rtrimhi{bit} vin trim{bit} {STRAP_OFF}\nRtrimlo{bit} trim{bit} 0 {STRAP_ON}" for bit in range(5))
-    start = f"{START.format(vin=vin)} {NODESETS[variant].format(eaout=vin - 0.6, pb=vin - 0.7, gate=vin - 0.4)}"
+    start = f"{START.format(vin=vin)} {NODESETS[variant].format(vin=vin, eaout=vin - 0.6, pb=vin - 0.7, gate=vin - 0.4)}"
     deck = folder / f"trim{variant}.sp"
     deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                                    vin=vin, load_ohm=load_ohm(TRIM_CONDITION["iload"]), straps=straps, start=start))
@@ -247,7 +251,7 @@ def trim_from_any_start():
             sys.stdout.write(run.stdout)
             return
         reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else f"exit status {run.returncode}"
-        if "fell back to a transient" not in reason:
+        if "fell back to a transient" not in reason and "'op' failed" not in reason:
             sys.exit(reason)
         print(f"note: start point {variant}: {reason}")
     sys.exit("trim bench: no start point converged")

@@ -39,8 +39,9 @@ Pins
      - ground and substrate
    * - EN
      - input
-     - VIN level
-     - high enables the regulator, low shuts it down; it must be driven
+     - 1.8 V logic or VIN level
+     - high enables the regulator, low shuts it down; it must be driven. The input has hysteresis,
+       and its thresholds do not follow VIN (see Enable)
    * - TRIM4 to TRIM0
      - input
      - VIN level, static

@@ -192,6 +192,57 @@ of ``signoff run signoff/ldo.toml`` on commit 22794f7 whose figures are given be
      - None needed: the state does not fit the divider, a forced-VOUT sweep shows one solution, and a
        transient from that state returns to 1.795 V within 20 us (see the failure notes).
      - ``second_solution``, a bench with no row.
+
+Review of the drawn core
+------------------------
+
+A third review read the extracted core, its netlists and waveforms, and ran short cases on it. Every row
+held, and the findings are about margin, a pin that can sit between the rails, short enables and the
+sign-off's own lists. T1 and T6 are the next piece of work, on the circuit that the repairs below leave.
+Figures here come from single-bench runs of ``signoff sim signoff/ldo.toml`` on the extracted core while
+the repairs were made; the README gives those of the last whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - major
+     - The wiring of the drawn core costs the load step and the margin (25.5 and 19.6 mV at tt against
+       15.3 and 12.1 mV on the schematic, phase margin 53.2 against 58.6 degrees).
+     - Open, the next piece of work.
+     - ``load_step`` and ``loop`` on the extracted core.
+   * - T2
+     - major
+     - phase_margin_mismatch ran at 10 mA, the worst load of the first schematic, while on the extracted
+       core the margin is lowest at 100 and 300 uA.
+     - The row runs at 100 uA, 300 uA and 10 mA. Over 10 samples at tt the lowest margins are 55.7, 54.2
+       and 63.4 degrees, and at ss_cold and 100 uA they are 52.0 to 54.4 degrees (run by hand).
+     - ``loop`` (row phase_margin_mismatch).
+   * - T3
+     - major
+     - MU took the raw EN pin while the core followed the enable inverter, whose threshold was 1.17 to
+       1.68 V. With EN at 1.8 V and VIN at 3.3 V, MU fought the buffer (VOUT 3.8 mV low, 32 uA more), and a
+       slow EN ramp drew 5 to 27 uA through the inverter.
+     - A new EN input in ldo_enable: MIN against a weak PMOS load trips near 1 V whatever VIN, a load
+       removed by ENA gives the hysteresis, and a starved inverter keeps the through-current small. MU
+       follows ENH, a delayed ENA. Thresholds 0.77 to 1.09 V rising and 0.69 to 1.00 V falling over the
+       corners at 2.5 and 3.3 V.
+     - ``en_level``, EN swept up and down at 2.5 and 3.3 V, no load and 20 mA (rows en_rising,
+       en_falling, en_hysteresis, en_crossover, en_shutdown_current, en_logic_level, op_en_level).
+   * - T4
+     - minor
+     - A release from 20 mA to an open output at ff_hot voided its run, operating points at no load
+       converged only from the benches' start points, and a 2 ms EN ramp at ff_hot stopped on a Q1 unit.
+     - itl2 of 200 for every operating point (no point of 540 over corners, loads and samples falls back),
+       a release bench that loads the output from its no-load operating point and then opens it, and a
+       largest step on the transients longer than 1 ms.
+     - ``release`` at every corner (rows release_peak, release_error, op_release).
    * - T5
      - minor
      - The pending list said that signoff takes a command bench's figures only when it reads the
@@ -199,3 +250,17 @@ of ``signoff run signoff/ldo.toml`` on commit 22794f7 whose figures are given be
        ``signoff/ldo.toml`` a command bench with no cell runs, and its figures are judged.
      - The rule script is the bench ``rules`` there, and the row left the pending list.
      - Rows rule_lu_b and rule_wide_metal (0 at most) in every sign-off run.
+   * - T6
+     - minor
+     - Four records predate the extraction and name no commit.
+     - Open, the next piece of work.
+     - ``make records``.
+   * - T7
+     - major
+     - EN pulsed at 10 kHz (20 us high) at 3.3 V with 20 uA of load pumped the output to 1.903 V at the
+       21st enable edge against 1.806 V, because the EA pulls GATE for about a microsecond at every enable.
+     - MU holds GATE at VIN for 5 to 10 us after every enable, timed by a long NMOS on a MOS capacitor in
+       ldo_enable, so the EA has settled with MP cut before GATE is released. The train now peaks at the
+       operating point and ends 0.5 to 0.7% low.
+     - ``en_pulses`` at every corner and over 10 mismatch samples (rows en_pulses_peak,
+       en_pulses_last_edge, en_pulses_error, op_en_pulses and the two mismatch rows).

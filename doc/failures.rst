@@ -516,24 +516,35 @@ trouble was numerical. With 4 um channels in both enable inverters, ENB and ENA 
 about 0.2 us, as a 1 us EN edge did with the old inverter, and all 21 disables run with a 1 us step at
 tt and ff_hot. Slowing only the hold timer's recharge also got through 900 us but stopped at 1.71 ms.
 
-ENA started at 2.5 V with VIN at 3.3 V
---------------------------------------
+Start points of the new enable block
+------------------------------------
 
 The benches started ENA at 2.5 V whatever their supply. With the new enable block, 4 of 10 mismatch
-samples of ``en_pulses`` at tt (VIN 3.3 V) fell back to a transient operating point. At 2.5 V the
-slow enable inverter half drives the hysteresis switch and the core's PMOS switches. Started at the
-bench's own VIN, all 4 converged, so every bench now starts ENA at its supply and ENB at 0 V.
+samples of ``en_pulses`` at tt (VIN 3.3 V) fell back to a transient operating point. At 2.5 V the slow
+enable inverter half drives the hysteresis switch and the core's PMOS switches. Started at the bench's
+own VIN, all 4 converged. Operating points alone, solved from the decks of 95 runs over the three corners
+(regulation, loop, line, start-up, EN and mismatch benches), then fell back in 5 runs with the new
+block and in none with the old inverter in its place, so the weak nodes of the new block (X, N1 and the
+hold timer D) were given start points as well: X and D at 0 V and N1 and ENH at VIN, next to ENA at VIN
+and ENB at 0 V. That left 2 of 95. A first inverter with a strong PMOS and a 0.5u/100u NMOS left 1 of
+95, but it lowered the thresholds by up to 84 mV and let 4 uA through at ff_hot, so it was not kept.
+What settled the rest was itl2 of 200 (see the notes below): every run of the regulator benches at the
+three corners then converged (``signoff sim`` of 15 benches with ``--samples 0`` on commit 0dff081).
+The cold macro of ``en_step`` starts in shutdown, so its enable nodes start at the shutdown levels.
 
 A DC step from shutdown into regulation
 ---------------------------------------
 
-The first ``en_level`` swept EN up and down in DC. In 5 of its 12 runs over the three corners a DC point
-failed, either where the enable starts the regulator from shutdown or at the first point of the sweep
-down. The bench now ramps EN up at 1 V/ms from the shutdown operating point and stops where the input
-stage decides (X at half of VIN), so the regulator's start, which the start-up benches judge, is not
-run there. Below that point the ramp reads as DC within a few millivolts (0.98 V in a DC sweep of the
-enable block alone at tt and 3.3 V against 0.99 V on the ramp). The falling threshold and the
-enabled branch come from a DC sweep down from the enabled operating point.
+The first ``en_level`` swept EN up and down in DC over the whole range. In 5 of its 12 runs over the three
+corners a DC point failed, either where the enable starts the regulator from shutdown or at the first
+point of the sweep down. Slow ramps (1 V/ms) in place of the sweeps stopped with "timestep too small" on a
+Q1 unit in 1 to 4 of the 12 runs, while only the input stage was moving, and relaxing trtol to 10 made that
+worse. The bench now sweeps in DC and stops each sweep where X, the input stage, crosses half of VIN. That
+is within one 2 mV step of where the input snaps, and ENB and ENA have not moved yet, so no DC point has
+to jump between shutdown and regulation. Where the sweep down starts from a transient fallback off
+regulation (ss_cold, no load, 2.5 V), it is run again from a start without GATE and EAOUT. With itl2 of
+200 all 12 runs are met (``signoff sim signoff/ldo.toml en_level --corner tt,ss_cold,ff_hot`` on commit
+0dff081).
 
 Operating points that fell back on mismatch samples
 ---------------------------------------------------

@@ -8,14 +8,17 @@ device, and an rhigh string with five trim segments closes the loop onto the out
 
 At no load only the string discharges the output, so a sink beside the pass device pulls VOUT back
 while the error amplifier holds the pass device off. In shutdown a switch opens the Brokaw tail, so that
-the divider keeps the ratio of a charged output and an enable does not start from a low VFB.
+the divider keeps the ratio of a charged output and an enable does not start from a low VFB. The EN
+input has hysteresis and thresholds near 1 V, so it takes 1.8 V logic at any VIN, and after each enable
+MU holds the pass gate at VIN for 5 to 10 us while the core settles, so a short enable cannot charge an
+output that is already in regulation.
 
 ```
  VIN ──────┬───────────────┬──────────────────────────────┬──────────
            │               │                              │
       ldo_enable      ldo_startup ─ KICK ─┐          ldo_pass
-      EN ─► ENB, ENA   ▲      ▲           ▼          MP, 1:2000 sense
-                       PB     VFB    ┌──────────┐ GATE    │
+      EN ─► ENB, ENA,  ▲      ▲           ▼          MP, 1:2000 sense
+            ENH        PB     VFB    ┌──────────┐ GATE    │
                                      │ ldo_core ├────────►│
                VFB ─────────────────►│ bgea     │◄─ ISNS ─┤
                VSNS ────────────────►│ buffer   │         ├──► VOUT, 1 uF + ESR
@@ -31,7 +34,7 @@ the divider keeps the ratio of a charged output and an enable does not start fro
 | VIN | supply | 2.5 to 3.3 V | input |
 | VOUT | output | 1.80 V | regulated output, 0 to 20 mA, 1 uF with 10 to 100 mohm ESR off chip |
 | GND | supply | 0 V | ground and substrate |
-| EN | input | VIN level | high enables, low shuts the regulator down; it must be driven |
+| EN | input | 1.8 V logic or VIN level | high enables, low shuts the regulator down; it must be driven. Thresholds with hysteresis near 1 V, the same at every VIN |
 | TRIM4 to TRIM0 | input | VIN level, static | trim code, TRIM4 is the MSB, code 16 is mid-scale |
 
 SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vector name as an index.
