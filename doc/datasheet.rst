@@ -93,9 +93,12 @@ Electrical characteristics
 
 Min and max are the extremes over the three corners, and typ is tt at 27 C. The source column names
 the run that printed the figure: SO is the whole sign-off run ``signoff run signoff/ldo.toml`` on
-commit 9d7ef0a, DS is ``make record-datasheet`` on commit 8a95e53
+commit 49956af, DS is ``make record-datasheet`` on commit 8a95e53
 (``records/datasheet_figures.txt``), and T300 is ``make record-trim-300`` on commit 22794f7
-(``records/trim_300.txt``), whose circuit is the one described here. All are extracted-core figures.
+(``records/trim_300.txt``). All are extracted-core figures. The DS and T300 runs predate the new EN
+input and the gate hold (see Enable), which changed ldo_enable and the gate of MU only and raised the
+no-load current by 0.06 uA (3.73 uA at tt in SO). Their figures are to be made again on the final
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +120,9 @@ commit 9d7ef0a, DS is ``make record-datasheet`` on commit 8a95e53
      - SO
    * - Output error after trim, 40 mismatch samples
      - 27 C, 2.5 V, 1 mA, tt
-     - 0.11
+     - 0.04
      -
-     - 3.86
+     - 3.19
      - mV
      - SO
    * - Output error after trim, 300 mismatch samples
@@ -167,7 +170,7 @@ commit 9d7ef0a, DS is ``make record-datasheet`` on commit 8a95e53
    * - No-load supply current
      - 2.5 V, tt, 27 C
      -
-     - 3.67
+     - 3.73
      -
      - uA
      - SO
@@ -365,6 +368,87 @@ The noise figures are estimates from the small-signal ``.noise`` analysis around
 ngspice has no periodic noise analysis, and its devices are silent in transient runs. Flicker noise of
 the core's MOS devices dominates below a few kilohertz, and at tt and 0.1 mA the six PMOS fingers on
 EAOUT carry about 38% of the noise power at 1 kHz.
+
+Enable
+------
+
+EN is compared with a threshold near 1 V that does not follow VIN, so the macro can be enabled from
+1.8 V logic or from VIN. The input has hysteresis, and at any EN level between the rails the supply
+current stays within a fraction of a microamp of the larger of the shutdown and enabled currents. After
+every enable the pass gate is held at VIN for 5 to 10 us while the core settles, so that an enable, however
+short, does not charge an output that is already in regulation. The figures below come from the bench
+``en_level`` (DC sweeps of EN up and down at 2.5 and 3.3 V, no load and 20 mA) and ``en_pulses`` (20
+enables of 20 us every 100 us at 3.3 V with 20 uA of load), in single-bench runs of ``signoff sim`` on
+commit 0dff081 with the extracted core (EN) and in the whole run on commit 49956af (EP). Min and max are
+over the three corners and both supplies, and typ is tt at 2.5 V (the pulse train runs at 3.3 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 12
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - EN rising threshold
+     - 2.5 and 3.3 V
+     - 0.77
+     - 0.87
+     - 1.09
+     - V
+     - EN
+   * - EN falling threshold
+     - 2.5 and 3.3 V
+     - 0.69
+     - 0.79
+     - 1.00
+     - V
+     - EN
+   * - EN hysteresis
+     - 2.5 and 3.3 V
+     - 72
+     - 74
+     - 96
+     - mV
+     - EN
+   * - Shutdown current
+     - EN at 0 V, no load
+     - 0.68
+     - 0.71
+     - 12.5
+     - nA
+     - EN
+   * - Supply current above the larger of shutdown and enabled, any EN level
+     - no load
+     - 0
+     -
+     - 0.09
+     - uA
+     - EN
+   * - VOUT with EN at 1.8 V against EN at VIN
+     - 0 and 20 mA
+     -
+     -
+     - 0.0014
+     - mV
+     - EN
+   * - Highest VOUT over 20 enables of 20 us every 100 us
+     - 3.3 V, 20 uA
+     - 1.802
+     - 1.806
+     - 1.808
+     - V
+     - EP
+   * - VOUT at the last enable edge over the enabled operating point
+     - 3.3 V, 20 uA
+     - 0.989
+     - 0.993
+     - 0.995
+     -
+     - EP
 
 Typical curves
 --------------

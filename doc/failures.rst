@@ -614,3 +614,18 @@ x142 at 1.13 ms, with EN near 1.7 V, at no load and at 20 mA, and on one of thre
 the same peak within 0.2 mV. The two 2.1 ms transients of ``startup_kick``, whose print step of 1 us was
 their largest step, now take 0.5 us, and their release points move by less than 0.02%. ``en_toggle``
 names its largest step of 100 ns.
+
+Planted faults that no longer converge at ss_cold
+-------------------------------------------------
+
+With the new enable block, two patched circuits fail to converge at ss_cold in the whole run of
+``signoff run signoff/ldo.toml`` on commit 0dff081. Q1 and Q2 exchanged fails its operating point at no
+load, and the tracking sink drawn with ten times its units fails both operating points of the load
+step. Newton, gmin and source stepping fail, and the transient fallback stops with "timestep too small"
+on a Q1 unit, so signoff reads an error there rather than a miss. The other runs miss by far (83.3% and
+51.4% of regulation error at ff_hot and tt, and 1432 and 700 mV of undershoot). Before the enable block
+the ss_cold runs fell back to a transient operating point that still missed. With the hold taken out
+of a copy of the tracking-sink netlist, the fallback finishes again (VOUT 0.48 V), so the hold, which
+keeps GATE at VIN through the first microseconds of the fallback transient, is part of the cause.
+A longer fallback transient (``optran`` up to 100 us) and itl2 back at 50 did not help the tracking
+sink. Both faults stand in ``signoff/pending`` until their patched circuits converge at every corner.

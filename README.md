@@ -41,20 +41,21 @@ SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vec
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml -j 4` on the circuit of commit
-9d7ef0a (the configuration that `make check` runs), with the core (ldo_bgea and ldo_buffer) simulated
+Every figure below comes from one run of `signoff run signoff/ldo.toml` on the circuit of commit
+49956af (the configuration that `make check` runs, 20 min 37 s on 8 cores), with the core (ldo_bgea and ldo_buffer) simulated
 from its extracted layout and the other blocks from their schematics with estimated wire loads. The
 corners are tt (2.5 V, 27 C), ss_cold (ss, 2.5 V, -40 C, passives and HBT wcs) and ff_hot (ff, 3.3 V,
-85 C, bcs). The run ends SIGNOFF PASS, with every row met and every planted fault caught. That run had
-no copy of the locked limits beside it, so its lock check was not applicable, and CI compares the lock.
+85 C, bcs). Every row is met, and the run ends SIGNOFF OPEN, because two planted faults are not caught
+at ss_cold (their patched circuits fail to converge there) and stand in `signoff/pending`. The lock
+check passed against the locked limits beside the checkout.
 The datasheet (`doc/datasheet.rst`) gives the same rows with the figures a user of an LDO looks for.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
 | Output after trim, 27 C, 2.5 V, 1 mA | 9 mV or less | 2.36 mV | tt |
-| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 3.86 mV | tt, sample 17 |
+| Output after trim, 40 fixed-seed mismatch samples | 9 mV or less | 3.19 mV | tt, sample 1 |
 | Output after one trim, over temperature, supply and load | 2.5% or less | 0.97% | ss_cold |
-| No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.67 uA | tt |
+| No-load quiescent current | 8 uA or less (stretch 5 uA) | 3.73 uA | tt |
 | Loop phase margin, 10 uA to 20 mA, 10 and 100 mohm ESR | 45 degrees or more | 53.2 degrees | ss_cold, 100 uA |
 | Load-step undershoot, 0.1 to 20 mA in 1 us | 100 mV or less | 28.1 mV | ff_hot |
 | Load-step overshoot, 20 to 0.1 mA in 1 us | 100 mV or less | 20.4 mV | ff_hot |
@@ -69,8 +70,8 @@ The project adds rows of its own, in the same run:
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| npn13G2 VCE during start-up, load step, EN step and VIN dip | 1.2 V or less | 0.93 V | ss_cold, start-up |
-| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.855 V | ss_cold |
+| npn13G2 VCE during start-up, load step, EN step and VIN dip | 1.2 V or less | 0.83 V | ss_cold, EN step |
+| EN step at 3.3 V from VOUT of 0 and of 1.8 V, highest VOUT | 1.95 V or less | 1.841 V | ff_hot |
 | VIN dip 3.3 to 1.5 V and back, highest VOUT | 1.95 V or less | 1.815 V | tt |
 | No-load line step 2.5 to 3.3 V and back, highest VOUT | 1.95 V or less | 1.832 V | ss_cold |
 | No-load line step, error 300 us after each edge | 2% or less | 1.18% | ss_cold |
@@ -79,12 +80,21 @@ The project adds rows of its own, in the same run:
 | Output short through 20 mohm, largest npn13G2 VCE | 1.2 V or less | 1.062 V | ss_cold, 3.3 V |
 | Output short, pass current at its end and at its peak | 100 mA or less | 63.2 and 73.3 mA | ss_cold, 3.3 V |
 | Output short, error 300 us after release and highest VOUT | 2%, 1.95 V | 1.23%, 1.846 V | ss_cold 3.3 V, tt 2.5 V |
-| EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 1.860 V | ss_cold, no load |
-| EN toggled twice, error 300 us after each enable | 2% or less | 0.61% | ff_hot, no load |
+| EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 1.824 V | tt, 20 mA |
+| EN toggled twice, error 300 us after each enable | 2% or less | 0.08% | ff_hot, no load |
+| EN rising and falling thresholds, 2.5 and 3.3 V, no load and 20 mA | 1.17 V or less, 0.63 V or more | 1.088 V, 0.692 V | ss_cold 3.3 V, ff_hot 2.5 V |
+| EN hysteresis | 50 mV or more | 72 mV | ss_cold, 2.5 V |
+| Supply current at any EN level above the larger of shutdown and enabled, no load | 1 uA or less | 0.09 uA | ff_hot, 2.5 V |
+| Shutdown current, EN at 0 V | 100 nA or less | 12.3 nA | ff_hot, 3.3 V |
+| VOUT with EN at 1.8 V against EN at VIN | 1 mV or less | 0.0013 mV | ff_hot, 20 mA |
+| 20 enables of 20 us every 100 us at 3.3 V, 20 uA: highest VOUT | 1.95 V or less | 1.808 V | ss_cold |
+| Same train: VOUT at the last enable edge over the operating point, and error 300 us later | 1.02 or less, 2% | 0.995, 0.001% | ff_hot |
+| 20 mA released to an open output: highest VOUT and error 300 us later | 1.95 V, 2% | 1.817 V, 0.46% | ss_cold |
 | Current drawn from VOUT held 2% high, no load | 0 or more | 578 uA | ff_hot |
-| Start-up at no load, 10 mismatch samples: peak and error | 1.95 V, 2% | 1.913 V, 1.13% | tt |
-| EN step, 10 mismatch samples: highest VOUT | 1.95 V or less | 1.929 V | tt, sample 7 |
-| Phase margin at 10 mA, 10 mismatch samples | 45 degrees or more | 63.4 degrees | tt |
+| Start-up at no load, 10 mismatch samples: peak and error | 1.95 V, 2% | 1.909 V, 1.22% | tt |
+| EN step, 10 mismatch samples: highest VOUT | 1.95 V or less | 1.905 V | tt, sample 6 |
+| EN pulse train, 10 mismatch samples: highest VOUT and last enable edge | 1.95 V, 1.02 | 1.871 V, 0.993 | tt |
+| Phase margin at 100 uA, 300 uA and 10 mA, 10 mismatch samples | 45 degrees or more | 54.8 degrees | tt, 300 uA, sample 10 |
 | VOUT at each bench's operating point | 1.7 to 1.9 V | 1.788 to 1.810 V | every bench |
 
 With VOUT held 2% high, the string and the overshoot sink together draw 578 uA more than the pass device
@@ -103,10 +113,12 @@ the loop slower than on the schematic and sets the tight start-up and EN-step fi
 
 ![Drawn core](doc/ldo_core_layout.png)
 
-The three planted circuit faults and the layout fault are caught in those runs: the trim bus wired in
-reverse (trimmed_output, 45.7 mV), Q1 and Q2 exchanged (regulation_corners, 83%), the load-tracking
-sink drawn with ten times its units (load_undershoot, 1.43 V at ff_hot, where the pass device is held
-fully on), and an emitter strap left off its net (the core's LVS). The older block records (VB over
+The planted faults in those runs: the trim bus wired in reverse is caught (trimmed_output, 45.7 mV),
+and so is an emitter strap left off its net (the core's LVS). Q1 and Q2 exchanged (regulation_corners,
+83% at ff_hot) and the load-tracking sink drawn with ten times its units (load_undershoot, 1.43 V at
+ff_hot, where the pass device is held fully on) miss at tt and ff_hot, but their patched circuits no
+longer converge at ss_cold since the new enable block, so signoff reads an error there and both stand
+in `signoff/pending` (see the design failures). The older block records (VB over
 temperature, EA gain and poles, the DC load sweep and a ten-a-decade phase-margin sweep at ss_cold) are
 in `records/`, each under the command that printed it. They were recorded on the schematic before the
 core was drawn, and no figure here is taken from them.
@@ -135,7 +147,9 @@ patched transistors fall back to transient operating points, which the model ben
 with the extracted core (`records/trim_300.txt`). The untrimmed output spreads with a sigma of 1.43%, the
 trim uses codes 1 to 28, no sample is beyond its reach, and the worst trimmed error is 3.90 mV (sample
 140). Sample 41 has no figure, because no start point of the trim bench converged there, and it is
-listed in `signoff/pending`. signoff's own line under that record names every block as schematic,
+listed in `signoff/pending`. Run alone with itl2 of 200 (the iteration limit of each gmin and source
+step, which the sign-off options now set), it converges from the first start point and trims to 1.25 mV
+at code 20. The record itself is still to be made again. signoff's own line under that record names every block as schematic,
 because a command bench reads its netlist itself. The cells file that the bench includes first holds
 the extracted ldo_core, and ngspice ignores the later hierarchical definition (its log says
 "redefinition of .subckt ldo_core, ignored" in all 300 samples).
@@ -149,7 +163,8 @@ output (2.11% there, against 4%). Three loop runs of mismatch samples found no c
 phase margin (the one run again, ff at 2.5 V, 10 mA, sample 6, had fallen back to a transient operating
 point), and the kick-release figure of the start-up block has no value at ff and -40 C, because the kick
 there stops on VFB before the PB current of the bench's ramp releases it. These are listed in
-`signoff/pending`.
+`signoff/pending`. Run alone with itl2 of 200, the three loop runs converge with 64.6, 64.9 and 64.4
+degrees.
 
 `make record-datasheet` runs the datasheet benches (`benches/datasheet/`) and the load-step and start-up
 benches at the three corners, on commit 8a95e53 with the extracted core. `tools/curves.py` keeps their
