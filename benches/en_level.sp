@@ -1,4 +1,4 @@
-LDO EN swept slowly up and down between the rails: thresholds, supply current, VOUT at 1.8 V logic
+LDO EN swept up and down between the rails: thresholds, supply current, VOUT at 1.8 V logic
 .include "../spice/ldo.spice"
 .include "board.spice"
 .param iload=0 vsupply=3.3

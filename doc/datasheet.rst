@@ -375,7 +375,7 @@ Enable
 EN is compared with a threshold near 1 V that does not follow VIN, so the macro can be enabled from
 1.8 V logic or from VIN. The input has hysteresis, and at any EN level between the rails the supply
 current stays within a fraction of a microamp of the larger of the shutdown and enabled currents. After
-every enable the pass gate is held at VIN for 5 to 10 us while the core settles, so that an enable, however
+every enable the pass gate is held at VIN for 4 to 8 us while the core settles, so that an enable, however
 short, does not charge an output that is already in regulation. The figures below come from the bench
 ``en_level`` (DC sweeps of EN up and down at 2.5 and 3.3 V, no load and 20 mA) and ``en_pulses`` (20
 enables of 20 us every 100 us at 3.3 V with 20 uA of load), in single-bench runs of ``signoff sim`` on

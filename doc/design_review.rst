@@ -259,7 +259,7 @@ the repairs were made; the README gives those of the last whole run.
      - major
      - EN pulsed at 10 kHz (20 us high) at 3.3 V with 20 uA of load pumped the output to 1.903 V at the
        21st enable edge against 1.806 V, because the EA pulls GATE for about a microsecond at every enable.
-     - MU holds GATE at VIN for 5 to 10 us after every enable, timed by a long NMOS on a MOS capacitor in
+     - MU holds GATE at VIN for 4 to 8 us after every enable, timed by a long NMOS on a MOS capacitor in
        ldo_enable, so the EA has settled with MP cut before GATE is released. The train now peaks within
        1.5 mV of the operating point and ends 0.5 to 1.1% low (whole run on commit 49956af).
      - ``en_pulses`` at every corner and over 10 mismatch samples (rows en_pulses_peak,

@@ -491,7 +491,9 @@ pulling before the PMOS mirror does, and the buffer took GATE down to 1.1 V for 
 MP then drew 39 mA from VIN. The overshoot sink takes back about 8 mV in the 17 us that such a pulse
 leaves it, so the output ratcheted up pulse by pulse until the sink and the pull balanced near 1.9 V.
 
-MU in ldo_pass now holds GATE at VIN for 5 to 10 us after every enable. It is driven by ENH, a delayed
+MU in ldo_pass now holds GATE at VIN for 4 to 8 us after every enable (4.2 us at ss_cold and 3.3 V to
+7.7 us at ff_hot and 2.5 V, from ENA to ENH at half of VIN, in scratch runs of the first enable of
+``en_pulses`` on commit f918b4a at each corner and supply). It is driven by ENH, a delayed
 copy of ENA: MDN, a 0.5u/400u NMOS, discharges a 10u/20u MOS capacitor once ENA is high, and MDP
 recharges it at once when ENA falls. The EA has settled with MP cut by the time the hold ends, so an
 output that is already in regulation sees no pull, and an enable shorter than the hold never releases

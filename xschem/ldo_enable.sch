@@ -86,7 +86,7 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l45 lab=VIN}
 C {lab_pin.sym} 1180 -150 0 0 {name=l46 lab=ENA}
 C {lab_pin.sym} 1220 -120 0 1 {name=l47 lab=D}
 C {lab_pin.sym} 1220 -150 0 1 {name=l48 lab=VIN}
-T {hold timer: MDN, 0.5u/400u, discharges MDC, a 10u/20u MOS capacitor, for 5 to 10 us after ENA rises,
+T {hold timer: MDN, 0.5u/400u, discharges MDC, a 10u/20u MOS capacitor, for 4 to 8 us after ENA rises,
 and MDP recharges it at once when ENA falls. D sits at 0 V in regulation, where gmin stepping also puts it.} 1260 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -30 0 0 {name=MDN l=400u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -60 0 1 {name=l49 lab=D}

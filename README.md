@@ -10,7 +10,7 @@ At no load only the string discharges the output, so a sink beside the pass devi
 while the error amplifier holds the pass device off. In shutdown a switch opens the Brokaw tail, so that
 the divider keeps the ratio of a charged output and an enable does not start from a low VFB. The EN
 input has hysteresis and thresholds near 1 V, so it takes 1.8 V logic at any VIN, and after each enable
-MU holds the pass gate at VIN for 5 to 10 us while the core settles, so a short enable cannot charge an
+MU holds the pass gate at VIN for 4 to 8 us while the core settles, so a short enable cannot charge an
 output that is already in regulation.
 
 ```
