@@ -19,6 +19,10 @@ LADDER = ("xbgea", r"R1_\d+", r"R2_\d+")
 PAIRS = [("xbgea", "MP1", "MP2"), ("xbgea", "MC1", "MC2")]
 GROUND = "GND"
 
+# High-impedance nets, in this order. MOS devices on them go into the same strips, each takes the lowest lane
+# of its channels with an empty lane above, and its spine keeps the slots beside it empty.
+QUIET = ("EAOUT", "PB")
+
 # A longer resistor is drawn as equal bars in series, which LVS merges back into one
 LONGEST_BAR = 50.0
 STRIP_WIDTH = 45.0
@@ -284,10 +288,12 @@ def stack(rows, exports=(), over=False, gap=1.0, field=True):
         free = [x for x in slots if not any(low - 0.5 < x < high + 0.5 for low, high in clear)]
         middle = {net: sorted(pin[1] for found in pins.values() for pin in found if pin[0] == net) for net in spined}
         spine_x = {}
-        for net in sorted(spined, key=lambda net: middle[net][len(middle[net]) // 2]):
+        for net in sorted(spined, key=lambda net: (net not in QUIET, middle[net][len(middle[net]) // 2])):
             wanted = middle[net][len(middle[net]) // 2]
             spine_x[net] = min(free, key=lambda x: abs(x - wanted))
             free.remove(spine_x[net])
+            if net in QUIET:
+                free = [x for x in free if abs(x - spine_x[net]) > PITCH + 0.01]
 
     # one track per net and channel; nets whose spans do not meet share a line (left edge first)
     lanes, spans = {}, {}
@@ -302,7 +308,12 @@ def stack(rows, exports=(), over=False, gap=1.0, field=True):
                 short = max(0.0, 0.35 - (high - low) / 2)
                 spans[key, net] = (low - short, high + short)
         ends = []
-        for net, (low, high) in sorted(((net, span) for (other, net), span in spans.items() if other == key), key=lambda pair: pair[1]):
+        for net, (low, high) in sorted(((net, span) for (other, net), span in spans.items() if other == key),
+                                       key=lambda pair: (QUIET.index(pair[0]) if pair[0] in QUIET else len(QUIET), pair[1])):
+            if net in QUIET:
+                lanes[key, net] = len(ends)
+                ends += [math.inf, math.inf]
+                continue
             lane = next((k for k, end in enumerate(ends) if end + 0.6 < low), len(ends))
             if lane == len(ends):
                 ends.append(high)
@@ -460,7 +471,7 @@ def build():
     for (kind, body), members in mos.items():
         if kind == "n" and body != GROUND:
             raise RuntimeError(f"{members[0]['name']}: an NMOS body off {GROUND} needs an isolated well, which has no rule here")
-        members.sort(key=lambda one: -microns(one["values"]["w"]) / int(one["values"].get("ng", "1")))
+        members.sort(key=lambda one: (not set(one["nets"][:3]) & set(QUIET), -microns(one["values"]["w"]) / int(one["values"].get("ng", "1"))))
         batch, width = [], 0.0
         for one in members:
             size = (microns(one["values"]["w"]), microns(one["values"]["l"]), int(one["values"].get("ng", "1")))

@@ -154,7 +154,6 @@ place("cmim", "CVE", x2 + 480, 300, {"P": "VE", "M": "GND"}, "model=cap_cmim w=2
 # compensation
 text(x0, -200, "Cc 4.1 pF from VSNS into the Q1 cascode source (bottom plate on VSNS)")
 place("cmim", "CC", x0, -100, {"P": "X", "M": "VSNS"}, "model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X")
-text(x0 + 240, -200, "C_EA 38 fF drawn")
-place("cmim", "CEA", x0 + 240, -100, {"P": "EAOUT", "M": "GND"}, "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X")
+text(x0 + 240, -200, "No C_EA: on the drawn core, the drains, the buffer gates and about 50 fF of wiring load EAOUT.")
 
 Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/ldo_bgea.sch").write_text("\n".join(lines) + "\n")
