@@ -15,7 +15,9 @@ Rload vout 0 {1.8/max(iload, 1e-9)}
 op
 let eaout_v = v(xdut.xloop.xcore.eaout)
 let gate_v = v(xdut.xloop.gate)
-let follower_na = 1e9*@n.xdut.xloop.xcore.xbuffer.xmf.nsg13_hv_nmos[ids]
+* The extraction numbers its devices, so MF is found by its nets in this run's netlist and its own ids read
+set mf = ( `python3 $ROOT/benches/blocks/find_device.py cells.spice ldo_core sg13_hv_nmos VIN EAOUT GATE` )
+let follower_na = 1e9*$mf[2]*@n.xdut.xloop.xcore.{$mf[1]}.nsg13_hv_nmos[ids]
 let vout_v = v(vout)
 print vout_v eaout_v gate_v follower_na
 .endc
