@@ -114,9 +114,10 @@ signoff: netlists steptable generated extract model
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# Recorded runs, outside CI; each writes a small table under records/
+# Recorded runs, outside CI; each writes a small table under records/. tools/record.py refuses to run
+# on uncommitted changes outside records/, and record-datasheet redraws the plots in doc/, so it comes last.
 records: record-bgea-temp record-bgea-ac record-load-sweep record-pm-sweep record-crossings record-trim-300 \
-	record-datasheet record-model
+	record-model record-datasheet
 
 record-bgea-temp: netlists extract
 	$(PYTHON) tools/record.py records/bgea_temp.txt $(foreach c,$(CORNERS),"$(SIM) bgea_temp --corner $(c) --at temp=-40,27,85")
@@ -151,8 +152,8 @@ record-trim-300: netlists extract
 
 # Load steps over a grid of loads and ESR on the model, with its cards fitted at each corner
 record-model: netlists extract model
-	signoff sim $(CONFIG) model -j 3 --out build/records/model
-	$(PYTHON) tools/model_grid.py build/records/model records/model_load_grid.txt
+	$(PYTHON) tools/record.py build/records/model_runs.txt "$(SIM) model -j 3 --out build/records/model"
+	$(PYTHON) tools/model_grid.py build/records/model_runs.txt records/model_load_grid.txt
 
 # Datasheet figures and curves at the three corners. Each command gets a run folder of its own,
 # because signoff sim empties its --out folder first. Mismatch is left out with --samples 0.
