@@ -82,7 +82,7 @@ def parameters(folder):
     # error amplifier
     log = block_bench(folder, "amplifier")
     where = folder / "amplifier"
-    curves = {vin - depth: fit.read_table(where / f"ea_{depth}", ["iout"]) for depth in (0.3, 0.5, 0.7, 0.9, 1.1, 1.3)}
+    curves = {vin - depth: fit.read_table(where / f"ea_{depth}", ["iout"]) for depth in (0.3, 0.5, 0.7, 0.9, 1.1)}
     params.update(fit.fit_amplifier(curves, fit.read_table(where / "ac_gm", ["re_gm", "im_gm"]),
                                     fit.read_table(where / "ac_cc", ["re_cc", "im_cc"]), vin, (1.045, vin - 0.6)))
     params["i_base"] = -fit.read_figure(log, "base_current")

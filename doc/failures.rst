@@ -631,3 +631,73 @@ of a copy of the tracking-sink netlist, the fallback finishes again (VOUT 0.48 V
 keeps GATE at VIN through the first microseconds of the fallback transient, is part of the cause.
 A longer fallback transient (``optran`` up to 100 us) and itl2 back at 50 did not help the tracking
 sink. Both faults stand in ``signoff/pending`` until their patched circuits converge at every corner.
+
+Load step and margin lost to the core's wiring
+----------------------------------------------
+
+On the extracted core, the load step at tt (10 mohm) undershot 25.5 mV and overshot 19.6 mV, against
+15.3 and 12.1 mV on the schematic, and the lowest phase margin fell to 53.2 degrees (ss_cold, 100 uA).
+To find the cause, the wiring capacitance of one net at a time was taken out of a copy of the
+extracted netlist under build/ and ``load_step`` was run again at tt (scratch decks copied from a run
+of ``signoff sim signoff/ldo.toml load_step --corner tt`` on commit bf0c48b). Without the 108 fF on
+EAOUT the step was 15.3 and 12.4 mV, and without all wiring 14.0 and 11.3 mV. PB (110 fF) gave back
+2.9 mV, and no other net more than 1.3 mV. Moving EAOUT's coupling to ground gained only 2.3 mV, so the
+amount of capacitance on EAOUT mattered more than where it coupled. The same copies at ss_cold and
+100 uA gave 70.4 degrees without EAOUT's wiring and 57.1 degrees without C_EA.
+
+Two changes were tried in turn, each measured with ``load_step`` at tt and ff_hot and ``loop`` at
+ss_cold and 100 uA on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - EAOUT wiring
+     - Load step, tt
+     - Load step, ff_hot
+     - Margin, ss_cold, 100 uA
+   * - Drawn core of bf0c48b
+     - 108 fF
+     - 25.5 / 19.6 mV
+     - 28.1 / 20.4 mV
+     - 53.2 deg
+   * - 1. EAOUT drawn as a quiet net, C_EA kept
+     - 62 fF
+     - 19.8 / 15.6 mV
+     - 21.6 / 16.2 mV
+     - 60.8 deg
+   * - 2. EAOUT and PB quiet, C_EA taken out (commit 78d1afb)
+     - 53 fF
+     - 16.2 / 12.9 mV
+     - 17.7 / 13.7 mV
+     - 68.0 deg
+
+In the first attempt, the layout script puts every MOS device on EAOUT into one strip of its kind, so the
+lone 0.3 um bias device no longer sits in a far row with a 58 um track of its own. EAOUT takes the lane
+next to the devices in each channel with an empty lane above, and its Metal4 spine keeps free slots on
+both sides. Its Metal3 tracks shrank from 169 to 96 um. The 38 fF of C_EA had been drawn when the
+schematic had no wiring, and on the drawn core the wiring alone is larger. The second attempt takes C_EA out and
+treats PB as a quiet net too, which brings PB from 110 to 82 fF. It meets the 18 mV aim at tt and
+ff_hot, and the worst margin over the loads at each corner is 61.5 (tt, 10 mA), 61.0 (ss_cold, 10 mA)
+and 63.0 degrees (ff_hot, 20 mA), from ``loop`` run at each corner on the circuit of commit 78d1afb. The core grew
+from 18,750 to 19,177 um2.
+
+The whole run of ``signoff run signoff/ldo.toml`` on commit 78d1afb met every row of the regulator but
+model_undershoot, and caught the two planted faults that had stood on the pending list (their patched
+circuits converged at ss_cold again). The load step was 16.2 and 12.9 mV at tt, 13.9 and 11.3 mV at
+ss_cold, and 17.7 and 13.7 mV at ff_hot, and the lowest phase margin 61.5, 61.0 and 63.0 degrees.
+
+Model: an output conductance taken beyond the loop's span
+---------------------------------------------------------
+
+In the same run the model's load step at ff_hot was 21.8 mV in both directions at both ESRs, against
+17.7 and 13.7 mV on the transistors (30.0% off). The model's level simply fell by 21.8 mV under load,
+twice the drop of the transistors, because its loop gain was half. The amplifier fit had taken an
+output conductance of 60 nS at ff_hot against 26 nS at tt. Its deepest curve, EAOUT 1.3 V below VIN,
+carried 67 nA against 19 nA at 1.1 V. A scratch deck on the model bench's run at ff_hot read MCLAMP's
+own current as 0.9, 21 and 301 nA at 1.2, 1.3 and 1.4 V below VIN, so the clamp from PB, not the
+amplifier, bent that curve. Before the redraw the transistors' larger undershoot hid the error. The
+loop holds EAOUT between 0.2 and 1.2 V below VIN from no load to 20 mA (``load_sweep`` at ff_hot and
+the record), so the amplifier bench now stops at 1.1 V. The fitted conductance at ff_hot is 31 nS, and
+model_undershoot is 7.3, 6.1 and 2.9% at ff_hot, tt and ss_cold (``signoff sim signoff/ldo.toml model``
+at each corner).

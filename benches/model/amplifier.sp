@@ -23,8 +23,9 @@ set wr_vecnames
 op
 set vtop = "$&v(vin)"
 
-* output current against VFB at six depths of EAOUT below VIN
-foreach depth 0.3 0.5 0.7 0.9 1.1 1.3
+* output current against VFB at five depths of EAOUT below VIN, the span the loop uses from no load to
+* 20 mA; deeper, MCLAMP conducts from PB and doubled the fitted output conductance at ff_hot
+foreach depth 0.3 0.5 0.7 0.9 1.1
   let level = $vtop - $depth
   alter veo dc = $&level
   dc vfb 0.98 1.12 0.001
