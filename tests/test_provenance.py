@@ -27,9 +27,20 @@ model_grid = load(ROOT / "tools" / "model_grid.py")
     ("cells_extracted.spice", "ldo_bgea and ldo_buffer simulated from the extracted layout"),
     ("cells_schematic.spice", "ldo_bgea and ldo_buffer simulated from their schematics"),
     ("cells_block.spice", "ldo_bgea simulated from its schematic, ldo_buffer not simulated"),
+    ("cells_command.spice", "ldo_bgea and ldo_buffer simulated from the extracted layout"),
 ])
 def test_netlist_core(cells, words):
     assert provenance.describe(provenance.core_of_netlist(CASES / cells)) == words
+
+
+def test_command_bench_with_extracted_core(tmp_path):
+    # signoff lists every cell of a command bench as schematic; ngspice runs the flat ldo_core it meets first
+    run = tmp_path / "spec" / "trim" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text((CASES / "cells_command.spice").read_text())
+    stdout = (f"trim tt: code=16, error_mv=2.3635\nNot a sign-off. Schematic of ldo_bgea, ldo_buffer, ldo_pass, "
+              f"ldo_divider, ldo_startup and 1 more; runs in {tmp_path / 'spec'}\n")
+    assert provenance.core_of_output(stdout) == "ldo_bgea and ldo_buffer simulated from the extracted layout"
 
 
 def test_netlist_without_core(tmp_path):

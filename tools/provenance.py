@@ -91,22 +91,31 @@ def core_of_netlist(path):
     """Each core cell in the netlist of a run, as "extracted" or "schematic".
 
     The extracted ldo_core is flat, while the schematic one instantiates ldo_bgea and ldo_buffer, and a
-    block bench holds the schematic cell alone."""
+    block bench holds the schematic cell alone. ngspice keeps the first definition of a subcircuit and
+    ignores the later ones, so a flat ldo_core ahead of the schematic cells (as in the cells file of a
+    command bench such as trim or model) still means the extracted core."""
     cells, current = {}, None
     for line in Path(path).read_text(errors="replace").splitlines():
         words = line.lower().split()
         if not words:
             continue
         if words[0] == ".subckt" and len(words) > 1:
-            current = cells.setdefault(words[1], set())
+            current = None if words[1] in cells else cells.setdefault(words[1], set())
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0].startswith("x"):
             current.update(word for word in words[1:] if "=" not in word)
-    kinds = {cell: "schematic" for cell in CORE_CELLS if cell in cells}
-    if "ldo_core" in cells and not kinds:
-        kinds = {cell: "extracted" for cell in CORE_CELLS}
-    return kinds
+    if "ldo_core" in cells and not cells["ldo_core"] & set(CORE_CELLS):
+        return {cell: "extracted" for cell in CORE_CELLS}
+    return {cell: "schematic" for cell in CORE_CELLS if cell in cells}
+
+
+def schematic_ignored(path):
+    """Whether the netlist carries the schematic core cells behind a flat ldo_core, which ngspice then ignores."""
+    names = [line.split()[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
+             if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    return (core_of_netlist(path) == {cell: "extracted" for cell in CORE_CELLS}
+            and any(cell in names for cell in CORE_CELLS))
 
 
 def describe(kinds):
@@ -146,7 +155,11 @@ def core_of_output(stdout):
                                      for words, paths in found.items())
     kinds = core_of_netlist(netlists[0])
 
-    # The runs' netlists and signoff's list of schematic cells must agree
+    # The runs' netlists and signoff's list of schematic cells must agree. A command bench reads its netlist
+    # itself, and signoff lists every cell of it as schematic even where the cells file leads with the
+    # extracted ldo_core and the schematic cells behind it are ignored, so there the netlists decide.
+    if all(schematic_ignored(netlist) for netlist in netlists):
+        return describe(kinds)
     implied = set(CORE_CELLS) if "ldo_core" in named else named & set(CORE_CELLS)
     for cell in CORE_CELLS:
         kind = kinds.get(cell, "not simulated")
