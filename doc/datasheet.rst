@@ -93,12 +93,10 @@ Electrical characteristics
 
 Min and max are the extremes over the three corners, and typ is tt at 27 C. The source column names
 the run that printed the figure: SO is the whole sign-off run ``signoff run signoff/ldo.toml`` on
-commit 49956af, DS is ``make record-datasheet`` on commit 8a95e53
-(``records/datasheet_figures.txt``), and T300 is ``make record-trim-300`` on commit 22794f7
-(``records/trim_300.txt``). All are extracted-core figures. The DS and T300 runs predate the new EN
-input and the gate hold (see Enable), which changed ldo_enable and the gate of MU only and raised the
-no-load current by 0.06 uA (3.73 uA at tt in SO). Their figures are to be made again on the final
-circuit.
+commit 7ec8e81, DS is ``make record-datasheet`` on commit 4c76049
+(``records/datasheet_figures.txt``), and T300 is ``make record-trim-300`` on commit 6b85a77
+(``records/trim_300.txt``). The three commits hold the same circuit, and every figure is from the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -120,16 +118,16 @@ circuit.
      - SO
    * - Output error after trim, 40 mismatch samples
      - 27 C, 2.5 V, 1 mA, tt
-     - 0.04
+     - 0.01
      -
-     - 3.19
+     - 2.87
      - mV
      - SO
    * - Output error after trim, 300 mismatch samples
-     - 27 C, 2.5 V, 1 mA, tt (299 samples)
+     - 27 C, 2.5 V, 1 mA, tt
      -
      -
-     - 3.90
+     - 3.32
      - mV
      - T300
    * - Output after one trim
@@ -156,7 +154,7 @@ circuit.
    * - Untrimmed output spread, code 16
      - mismatch, one sigma, tt
      -
-     - 1.43
+     - 1.37
      -
      - %
      - T300
@@ -176,16 +174,16 @@ circuit.
      - SO
    * - No-load supply current
      - 2.5 V, each corner at its temperature
-     - 2.65
-     - 3.67
-     - 4.99
+     - 2.72
+     - 3.73
+     - 5.04
      - uA
      - DS
    * - No-load supply current
      - 2.0 to 3.6 V, -40 to 85 C, every process
-     - 2.43
+     - 2.47
      -
-     - 5.48
+     - 5.61
      - uA
      - DS
    * - Dropout voltage, VIN pin less VOUT
@@ -211,163 +209,165 @@ circuit.
      - SO
    * - Line transient, VIN step up
      - 2.5 to 3.3 V in 1 us, 20 mA
-     - 21.1
-     - 27.0
-     - 30.9
+     - 17.0
+     - 24.9
+     - 31.4
      - mV
      - DS
    * - Line transient, VIN step down
      - 3.3 to 2.5 V in 1 us, 20 mA
-     - 23.7
-     - 26.6
-     - 30.2
+     - 17.2
+     - 20.5
+     - 24.0
      - mV
      - DS
    * - Line transient, VIN step up
      - 2.5 to 3.3 V in 1 us, no load
-     - 4.2
-     - 9.8
-     - 17.1
+     - 3.0
+     - 9.2
+     - 16.0
      - mV
      - DS
    * - Line transient, VIN step down
      - 3.3 to 2.5 V in 1 us, no load
-     - 1.4
-     - 5.7
-     - 5.9
+     - 6.1
+     - 12.6
+     - 15.7
      - mV
      - DS
    * - Load-step undershoot
      - 0.1 to 20 mA in 1 us, 10 to 100 mohm
-     - 21.3
-     - 25.5
-     - 28.1
+     - 13.0
+     - 16.2
+     - 17.7
      - mV
      - SO
    * - Load-step overshoot
      - 20 to 0.1 mA in 1 us, 10 to 100 mohm
-     - 17.0
-     - 19.6
-     - 20.4
+     - 10.9
+     - 12.9
+     - 13.7
      - mV
      - SO
    * - Phase margin
      - 10 uA to 20 mA, 10 and 100 mohm
-     - 53.2
+     - 61.0
      -
      -
      - deg
      - SO
    * - Loop crossover
      - 20 mA, 50 mohm
-     - 170
-     - 170
-     - 193
+     - 289
+     - 289
+     - 333
      - kHz
      - DS
    * - PSRR at 100 Hz
      - 0.1 mA
      - 64.0
-     - 72.6
-     - 72.6
+     - 72.0
+     - 72.0
      - dB
      - DS
    * - PSRR at 100 Hz
      - 20 mA
      - 53.6
      - 53.6
-     - 66.8
+     - 66.7
      - dB
      - DS
    * - PSRR at 10 kHz
      - 0.1 mA
-     - 33.3
-     - 38.5
-     - 43.6
+     - 33.2
+     - 37.8
+     - 41.6
      - dB
      - DS
    * - PSRR at 10 kHz
      - 20 mA
-     - 35.5
-     - 41.7
-     - 42.5
+     - 34.1
+     - 38.9
+     - 39.8
      - dB
      - DS
    * - PSRR at 100 kHz
      - 0.1 mA
-     - 43.0
-     - 47.3
-     - 53.7
+     - 39.4
+     - 44.3
+     - 51.6
      - dB
      - DS
    * - PSRR at 100 kHz
      - 20 mA
-     - 21.2
-     - 22.4
-     - 26.9
+     - 23.4
+     - 25.0
+     - 29.6
      - dB
      - DS
    * - Output noise, estimate from .noise
      - 10 Hz to 100 kHz, 0.1 mA
-     - 170
-     - 180
-     - 180
+     - 169
+     - 178
+     - 178
      - uVrms
      - DS
    * - Output noise, estimate from .noise
      - 10 Hz to 100 kHz, 20 mA
-     - 201
-     - 237
-     - 270
+     - 197
+     - 232
+     - 263
      - uVrms
      - DS
    * - Start-up error from 300 us on
      - VIN 0 to 2.5 or 3.3 V in 100 us, 0 and 20 mA
      -
      -
-     - 1.16
+     - 1.22
      - %
      - SO
    * - Start-up, highest VOUT
      - VIN 0 to 2.5 or 3.3 V in 100 us, 0 and 20 mA
      -
      -
-     - 1.846
+     - 1.838
      - V
      - SO
    * - Short-circuit current, end of a 50 us short
      - 20 mohm to ground, VIN 3.3 V
-     - 47.1
-     - 58.2
-     - 63.2
+     - 47.0
+     - 58.1
+     - 62.8
      - mA
      - DS
    * - Short-circuit current, peak
      - 20 mohm to ground, VIN 3.3 V
-     - 56.8
-     - 67.8
-     - 73.3
+     - 54.0
+     - 63.7
+     - 69.8
      - mA
      - DS
    * - Short-circuit current, end of a 50 us short
      - 20 mohm to ground, VIN 2.5 V
-     - 31.8
-     - 40.2
-     - 45.0
+     - 31.6
+     - 39.9
+     - 44.9
      - mA
      - DS
    * - Area of the drawn core
      - ldo_bgea and ldo_buffer
      -
-     - 18,750
+     - 19,177
      -
      - um2
      - SO
 
 The noise figures are estimates from the small-signal ``.noise`` analysis around the operating point.
-ngspice has no periodic noise analysis, and its devices are silent in transient runs. Flicker noise of
-the core's MOS devices dominates below a few kilohertz, and at tt and 0.1 mA the six PMOS fingers on
-EAOUT carry about 38% of the noise power at 1 kHz.
+ngspice has no periodic noise analysis, and its devices are silent in transient runs. In the same record
+the density is 1.4 to 1.6 uV/rtHz at 1 kHz and 0.8 to 0.9 uV/rtHz at 10 kHz at both loads. A breakdown
+by device was made only before the core was redrawn: there flicker noise of the core's MOS devices
+dominated below a few kilohertz, and the PMOS fingers on EAOUT carried about 38% of the noise power at
+1 kHz (tt, 0.1 mA).
 
 Enable
 ------
@@ -378,9 +378,9 @@ current stays within a fraction of a microamp of the larger of the shutdown and 
 every enable the pass gate is held at VIN for 4 to 8 us while the core settles, so that an enable, however
 short, does not charge an output that is already in regulation. The figures below come from the bench
 ``en_level`` (DC sweeps of EN up and down at 2.5 and 3.3 V, no load and 20 mA) and ``en_pulses`` (20
-enables of 20 us every 100 us at 3.3 V with 20 uA of load), in single-bench runs of ``signoff sim`` on
-commit 0dff081 with the extracted core (EN) and in the whole run on commit 49956af (EP). Min and max are
-over the three corners and both supplies, and typ is tt at 2.5 V (the pulse train runs at 3.3 V).
+enables of 20 us every 100 us at 3.3 V with 20 uA of load), in the whole run on commit 7ec8e81 with the
+extracted core (SO). Min and max are over the three corners and both supplies, and typ is tt at 2.5 V
+(the pulse train runs at 3.3 V).
 
 .. list-table::
    :header-rows: 1
@@ -399,56 +399,56 @@ over the three corners and both supplies, and typ is tt at 2.5 V (the pulse trai
      - 0.87
      - 1.09
      - V
-     - EN
+     - SO
    * - EN falling threshold
      - 2.5 and 3.3 V
      - 0.69
      - 0.79
      - 1.00
      - V
-     - EN
+     - SO
    * - EN hysteresis
      - 2.5 and 3.3 V
      - 72
      - 74
      - 96
      - mV
-     - EN
+     - SO
    * - Shutdown current
      - EN at 0 V, no load
      - 0.68
      - 0.71
-     - 12.5
+     - 12.3
      - nA
-     - EN
+     - SO
    * - Supply current above the larger of shutdown and enabled, any EN level
      - no load
      - 0
      -
      - 0.09
      - uA
-     - EN
+     - SO
    * - VOUT with EN at 1.8 V against EN at VIN
      - 0 and 20 mA
      -
      -
-     - 0.0014
+     - 0.0016
      - mV
-     - EN
+     - SO
    * - Highest VOUT over 20 enables of 20 us every 100 us
      - 3.3 V, 20 uA
      - 1.802
      - 1.806
-     - 1.808
+     - 1.807
      - V
-     - EP
+     - SO
    * - VOUT at the last enable edge over the enabled operating point
      - 3.3 V, 20 uA
-     - 0.989
      - 0.993
      - 0.995
+     - 0.996
      -
-     - EP
+     - SO
 
 Typical curves
 --------------
@@ -505,12 +505,14 @@ Layout
 
 .. figure:: ldo_core_layout.png
 
-   The drawn core (ldo_bgea and ldo_buffer), 99.8 um by 187.9 um.
+   The drawn core (ldo_bgea and ldo_buffer), 100.3 um by 191.2 um.
 
 The core is drawn by ``layout/ldo_core.py`` from the kit's PCells and fixed cells: a 6 by 6
 common-centroid npn13G2 array with Q2 in the centre and a dummy ring, interdigitated mirrors and
-cascodes with end dummies, and interleaved rppd bars. It measures 18,750 um2 and passes the kit's DRC
-and LVS (``signoff run signoff/ldo_core.toml``). The pass device, divider, start-up and enable blocks
+cascodes with end dummies, and interleaved rppd bars. EAOUT and PB, the loop's high-impedance nets, are
+routed next to their devices with an empty track beside them, so EAOUT carries 53 fF of wiring and needs
+no capacitor of its own. The core measures 19,177 um2 and passes the kit's DRC and LVS
+(``signoff run signoff/ldo_core.toml``). The pass device, divider, start-up and enable blocks
 are not drawn yet, so the macro's own area is not known. The target for the whole macro is about
 0.05 mm2.
 
@@ -520,7 +522,7 @@ Behavioural model
 ``model/ldo.va`` is a Verilog-A model of the regulator for system simulation, compiled by OpenVAF
 (``make model``). It has the macro's pins and follows the circuit block by block: the string with its
 trim code and feed-forward capacitor, the Brokaw amplifier as a transconductance with its output
-conductance and C_EA, the current-buffer path through Cc into the cascode source, the buffer's PMOS
+conductance and the capacitance on EAOUT, the current-buffer path through Cc into the cascode source, the buffer's PMOS
 input on its degeneration with the NMOS mirror and its pole, the diode MD, the follower, the
 load-tracking sink and the current limit on GATE, the gate charge, the pass device from weak inversion
 to triode, the overshoot sink, and each block's supply current against VIN and temperature.
@@ -528,7 +530,7 @@ to triode, the overshoot sink, and each block's supply current against VIN and t
 The model bench (``python3 benches/model.py``, bench ``model`` in ``signoff/ldo.toml``) fits every
 parameter at each corner from block benches of the extracted core (``benches/model/*.sp``), then runs
 the sign-off load-step deck once on the model and once on the transistors. Its undershoot agrees
-within 7.5% at every corner against the limit of 15%.
+within 7.4% at every corner against the limit of 15% (whole run on commit 7ec8e81).
 
 .. list-table::
    :header-rows: 1
@@ -542,43 +544,43 @@ within 7.5% at every corner against the limit of 15%.
      - Overshoot error (%)
    * - tt
      - 10
-     - 25.54
-     - 25.94
-     - 1.57
-     - 0.54
+     - 16.19
+     - 16.95
+     - 4.72
+     - 3.36
    * - tt
      - 100
-     - 24.71
-     - 25.16
-     - 1.85
-     - 0.20
+     - 15.26
+     - 16.19
+     - 6.10
+     - 4.17
    * - ss_cold
      - 10
-     - 22.13
-     - 21.28
-     - 3.86
-     - 5.56
+     - 13.87
+     - 14.15
+     - 2.00
+     - 0.33
    * - ss_cold
      - 100
-     - 21.31
-     - 20.48
-     - 3.89
-     - 5.35
+     - 12.96
+     - 13.33
+     - 2.86
+     - 1.36
    * - ff_hot
      - 10
-     - 28.10
-     - 29.79
-     - 6.00
-     - 17.0
+     - 17.67
+     - 18.78
+     - 6.27
+     - 5.93
    * - ff_hot
      - 100
-     - 27.30
-     - 29.36
-     - 7.54
-     - 18.8
+     - 16.80
+     - 18.03
+     - 7.32
+     - 5.81
 
-The overshoot is printed beside the undershoot, and no limit applies to it. The model overstates it at
-ff_hot by 17 to 19%. We have not traced which part of the model causes that.
+The overshoot is printed beside the undershoot, and no limit applies to it. The model overstates it by
+6% at most.
 
 ``make record-model`` runs the model's load step over a grid of loads and ESR at each corner
-(``records/model_load_grid.txt``). Those figures come from the model alone.
+(``records/model_load_grid.txt``, on commit 63717bf). Those figures come from the model alone.

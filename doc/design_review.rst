@@ -198,9 +198,9 @@ Review of the drawn core
 
 A third review read the extracted core, its netlists and waveforms, and ran short cases on it. Every row
 held, and the findings are about margin, a pin that can sit between the rails, short enables and the
-sign-off's own lists. T1 and T6 are the next piece of work, on the circuit that the repairs below leave.
+sign-off's own lists. T1 and T6 were taken last, on the circuit that the other repairs left.
 Figures here come from single-bench runs of ``signoff sim signoff/ldo.toml`` on the extracted core while
-the repairs were made; the README gives those of the last whole run.
+the repairs were made, unless a whole run is named; the README gives those of the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -215,14 +215,23 @@ the repairs were made; the README gives those of the last whole run.
      - major
      - The wiring of the drawn core costs the load step and the margin (25.5 and 19.6 mV at tt against
        15.3 and 12.1 mV on the schematic, phase margin 53.2 against 58.6 degrees).
-     - Open, the next piece of work.
-     - ``load_step`` and ``loop`` on the extracted core.
+     - Taking the wiring of one net at a time out of a copy of the extraction put the cost on EAOUT
+       (108 fF of wiring, 10.3 mV of the undershoot at tt) and then PB (110 fF, 2.9 mV). EAOUT and PB
+       are now drawn as quiet nets (shared strips, the lane next to the devices with an empty lane
+       above, free slots beside the spines), and C_EA is taken out, since the wiring alone was larger.
+       EAOUT carries 53 fF and PB 82 fF. In the whole run on commit 7ec8e81 the load step is 16.2 and
+       12.9 mV at tt and 17.7 and 13.7 mV at ff_hot at most, the lowest margin is 61.0 degrees
+       (ss_cold, 10 mA), and the no-load current is 3.73 uA, as before. The model bench's amplifier
+       fit now stops where MCLAMP starts to conduct, which the smaller undershoot had shown up.
+     - ``load_step`` and ``loop`` at every corner on the extracted core, ``model``, and the attempts
+       in the design failures.
    * - T2
      - major
      - phase_margin_mismatch ran at 10 mA, the worst load of the first schematic, while on the extracted
        core the margin is lowest at 100 and 300 uA.
-     - The row runs at 100 uA, 300 uA and 10 mA. Over 10 samples at tt the lowest margins are 55.7, 54.2
-       and 63.4 degrees, and at ss_cold and 100 uA they are 52.0 to 54.4 degrees (run by hand).
+     - The row runs at 100 uA, 300 uA and 10 mA. Before the redraw of T1, over 10 samples at tt the
+       lowest margins were 55.7, 54.2 and 63.4 degrees, and at ss_cold and 100 uA 52.0 to 54.4 degrees
+       (run by hand). In the whole run on commit 7ec8e81 the lowest is 61.1 degrees (10 mA, sample 1).
      - ``loop`` (row phase_margin_mismatch).
    * - T3
      - major
@@ -253,8 +262,12 @@ the repairs were made; the README gives those of the last whole run.
    * - T6
      - minor
      - Four records predate the extraction and name no commit.
-     - Open, the next piece of work.
-     - ``make records``.
+     - Every record is made again on the redrawn core. ``tools/record.py`` and the summaries write the
+       commit and whether ldo_bgea and ldo_buffer were extracted or schematic at the head of each
+       table, refuse a tree with uncommitted changes outside ``records/``, and read a command bench's
+       core from its cells file. The load-sweep bench finds MF by its nets, so it runs on the
+       extraction.
+     - ``make records``, and the tests of the record tools.
    * - T7
      - major
      - EN pulsed at 10 kHz (20 us high) at 3.3 V with 20 uA of load pumped the output to 1.903 V at the

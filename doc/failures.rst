@@ -701,3 +701,6 @@ loop holds EAOUT between 0.2 and 1.2 V below VIN from no load to 20 mA (``load_s
 the record), so the amplifier bench now stops at 1.1 V. The fitted conductance at ff_hot is 31 nS, and
 model_undershoot is 7.3, 6.1 and 2.9% at ff_hot, tt and ss_cold (``signoff sim signoff/ldo.toml model``
 at each corner).
+
+The whole run on commit 7ec8e81 then ended SIGNOFF PASS, with the load step and margins above unchanged
+and model_undershoot at 7.3% at most.
