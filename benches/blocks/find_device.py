@@ -53,7 +53,8 @@ def devices(cells, cell, prefix="", nets=None):
 def main(argv):
     if len(argv) != 6:
         sys.exit(__doc__)
-    netlist, cell, model, drain, gate, source = [word.lower() for word in argv]
+    netlist = argv[0]
+    cell, model, drain, gate, source = [word.lower() for word in argv[1:]]
     cells = read_cells(netlist)
     if cell not in cells:
         sys.exit(f"find_device: {netlist} defines no subcircuit {cell}")
