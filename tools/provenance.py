@@ -87,13 +87,9 @@ def bench_of(command):
     return ""
 
 
-def core_of_netlist(path):
-    """Each core cell in the netlist of a run, as "extracted" or "schematic".
-
-    The extracted ldo_core is flat, while the schematic one instantiates ldo_bgea and ldo_buffer, and a
-    block bench holds the schematic cell alone. ngspice keeps the first definition of a subcircuit and
-    ignores the later ones, so a flat ldo_core ahead of the schematic cells (as in the cells file of a
-    command bench such as trim or model) still means the extracted core."""
+def definitions(path):
+    """The nets and cells named on the instance lines of each subcircuit of a netlist, from its first
+    definition. ngspice keeps the first definition of a subcircuit and ignores the later ones."""
     cells, current = {}, None
     for line in Path(path).read_text(errors="replace").splitlines():
         words = line.lower().split()
@@ -105,17 +101,28 @@ def core_of_netlist(path):
             current = None
         elif current is not None and words[0].startswith("x"):
             current.update(word for word in words[1:] if "=" not in word)
+    return cells
+
+
+def core_kinds(cells):
+    """Each core cell as "extracted" or "schematic", from the definitions of a run netlist.
+
+    The extracted ldo_core is flat, while the schematic one instantiates ldo_bgea and ldo_buffer, and a
+    block bench holds the schematic cell alone. A flat ldo_core ahead of the schematic cells (as in the
+    cells file of a command bench such as trim or model) still means the extracted core."""
     if "ldo_core" in cells and not cells["ldo_core"] & set(CORE_CELLS):
         return {cell: "extracted" for cell in CORE_CELLS}
     return {cell: "schematic" for cell in CORE_CELLS if cell in cells}
 
 
-def schematic_ignored(path):
-    """Whether the netlist carries the schematic core cells behind a flat ldo_core, which ngspice then ignores."""
-    names = [line.split()[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
-             if line.lower().startswith(".subckt ") and len(line.split()) > 1]
-    return (core_of_netlist(path) == {cell: "extracted" for cell in CORE_CELLS}
-            and any(cell in names for cell in CORE_CELLS))
+def core_of_netlist(path):
+    """Each core cell in the netlist of a run, as "extracted" or "schematic"."""
+    return core_kinds(definitions(path))
+
+
+def schematic_ignored(cells):
+    """Whether a netlist carries the schematic core cells behind a flat ldo_core, which ngspice then ignores."""
+    return core_kinds(cells) == {cell: "extracted" for cell in CORE_CELLS} and any(cell in cells for cell in CORE_CELLS)
 
 
 def describe(kinds):
@@ -147,18 +154,19 @@ def core_of_output(stdout):
     netlists = sorted(Path(folder).glob("*/*/cells.spice"))
     if not netlists:
         return unknown(f"no run netlists under {folder}")
+    parsed = {netlist: definitions(netlist) for netlist in netlists}
     found = {}
-    for netlist in netlists:
-        found.setdefault(describe(core_of_netlist(netlist)), []).append(netlist)
+    for netlist, cells in parsed.items():
+        found.setdefault(describe(core_kinds(cells)), []).append(netlist)
     if len(found) > 1:
         return "mixed, " + "; ".join(f"{words} in {', '.join(f'{path.parts[-3]}/{path.parts[-2]}' for path in paths)}"
                                      for words, paths in found.items())
-    kinds = core_of_netlist(netlists[0])
+    kinds = core_kinds(parsed[netlists[0]])
 
     # The runs' netlists and signoff's list of schematic cells must agree. A command bench reads its netlist
     # itself, and signoff lists every cell of it as schematic even where the cells file leads with the
     # extracted ldo_core and the schematic cells behind it are ignored, so there the netlists decide.
-    if all(schematic_ignored(netlist) for netlist in netlists):
+    if all(schematic_ignored(cells) for cells in parsed.values()):
         return describe(kinds)
     implied = set(CORE_CELLS) if "ldo_core" in named else named & set(CORE_CELLS)
     for cell in CORE_CELLS:
