@@ -41,7 +41,7 @@ Pins
      - input
      - 1.8 V logic or VIN level
      - high enables the regulator, low shuts it down; it must be driven. The input has hysteresis,
-       and its thresholds do not follow VIN (see Enable)
+       and its thresholds rise with VIN (see Enable)
    * - TRIM4 to TRIM0
      - input
      - VIN level, static
@@ -340,7 +340,7 @@ extracted core.
      - 62.8
      - mA
      - DS
-   * - Short-circuit current, peak
+   * - Short-circuit current, peak from 1 us after the short is applied
      - 20 mohm to ground, VIN 3.3 V
      - 54.0
      - 63.7
@@ -362,6 +362,9 @@ extracted core.
      - um2
      - SO
 
+During the first microsecond of a short the supply current is higher than the peak in the table,
+because the loop pulls the gate down before the current limit acts.
+
 The noise figures are estimates from the small-signal ``.noise`` analysis around the operating point.
 ngspice has no periodic noise analysis, and its devices are silent in transient runs. In the same record
 the density is 1.4 to 1.6 uV/rtHz at 1 kHz and 0.8 to 0.9 uV/rtHz at 10 kHz at both loads. A breakdown
@@ -372,15 +375,19 @@ dominated below a few kilohertz, and the PMOS fingers on EAOUT carried about 38%
 Enable
 ------
 
-EN is compared with a threshold near 1 V that does not follow VIN, so the macro can be enabled from
-1.8 V logic or from VIN. The input has hysteresis, and at any EN level between the rails the supply
-current stays within a fraction of a microamp of the larger of the shutdown and enabled currents. After
-every enable the pass gate is held at VIN for 4 to 8 us while the core settles, so that an enable, however
-short, does not charge an output that is already in regulation. The figures below come from the bench
-``en_level`` (DC sweeps of EN up and down at 2.5 and 3.3 V, no load and 20 mA) and ``en_pulses`` (20
-enables of 20 us every 100 us at 3.3 V with 20 uA of load), in the whole run on commit 7ec8e81 with the
-extracted core (SO). Min and max are over the three corners and both supplies, and typ is tt at 2.5 V
-(the pulse train runs at 3.3 V).
+EN is compared with a threshold near 1 V, so the macro can be enabled from 1.8 V logic or from VIN. A
+long NMOS against PMOS loads from VIN sets the threshold, so it is a fraction of VIN rather than a fixed
+level, and both thresholds rise with VIN: in the run named below, the highest rising threshold is at
+3.3 V and the lowest falling threshold at 2.5 V. Plan EN levels, such as those of a divider from VIN
+used as an undervoltage lock-out, on the min and max of the table, which hold at both supplies. The
+input has hysteresis, and at any EN level between the rails the supply current stays within a fraction
+of a microamp of the larger of the shutdown and enabled currents. After every enable the pass gate is
+held at VIN for 4 to 8 us while the core settles, so that an enable, however short, does not charge an
+output that is already in regulation. The figures below come from the bench ``en_level`` (DC sweeps of
+EN up and down at 2.5 and 3.3 V, no load and 20 mA) and ``en_pulses`` (20 enables of 20 us every 100 us
+at 3.3 V with 20 uA of load), in the whole run on commit 7ec8e81 with the extracted core (SO). Min and
+max are over the three corners and both supplies, and typ is tt at 2.5 V (the pulse train runs at
+3.3 V).
 
 .. list-table::
    :header-rows: 1

@@ -238,7 +238,7 @@ the repairs were made, unless a whole run is named; the README gives those of th
      - MU took the raw EN pin while the core followed the enable inverter, whose threshold was 1.17 to
        1.68 V. With EN at 1.8 V and VIN at 3.3 V, MU fought the buffer (VOUT 3.8 mV low, 32 uA more), and a
        slow EN ramp drew 5 to 27 uA through the inverter.
-     - A new EN input in ldo_enable: MIN against a weak PMOS load trips near 1 V whatever VIN, a load
+     - A new EN input in ldo_enable: MIN against a weak PMOS load trips near 1 V, rising with VIN, a load
        removed by ENA gives the hysteresis, and a starved inverter keeps the through-current small. MU
        follows ENH, a delayed ENA. Thresholds 0.77 to 1.09 V rising and 0.69 to 1.00 V falling over the
        corners at 2.5 and 3.3 V.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Enable input. MIN against a weak PMOS load gives a trip point for 1.8 V logic that does not follow VIN,
+T {Enable input. MIN against a weak PMOS load from VIN gives a trip point near 1 V for 1.8 V logic, which rises with VIN,
 and the load that ENA removes gives the hysteresis. ENB and ENA switch together, and ENH releases MU in ldo_pass
 only once the core has settled, so a short enable cannot pull GATE down.} -300 -300 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VIN}

@@ -34,7 +34,7 @@ output that is already in regulation.
 | VIN | supply | 2.5 to 3.3 V | input |
 | VOUT | output | 1.80 V | regulated output, 0 to 20 mA, 1 uF with 10 to 100 mohm ESR off chip |
 | GND | supply | 0 V | ground and substrate |
-| EN | input | 1.8 V logic or VIN level | high enables, low shuts the regulator down; it must be driven. Thresholds with hysteresis near 1 V, the same at every VIN |
+| EN | input | 1.8 V logic or VIN level | high enables, low shuts the regulator down; it must be driven. Thresholds with hysteresis near 1 V, which rise with VIN (see the datasheet's Enable section) |
 | TRIM4 to TRIM0 | input | VIN level, static | trim code, TRIM4 is the MSB, code 16 is mid-scale |
 
 SPICE names the trim bus TRIM4 to TRIM0, because ngspice reads brackets in a vector name as an index.
@@ -77,7 +77,7 @@ The project adds rows of its own, in the same run:
 | No-load dip to 1.9 V, highest VOUT | 1.95 V or less | 1.875 V | ss_cold |
 | No-load dip to 1.9 V, error 300 us after VIN returns | 2% or less | 0.61% | tt |
 | Output short through 20 mohm, largest npn13G2 VCE | 1.2 V or less | 1.062 V | ss_cold, 3.3 V |
-| Output short, pass current at its end and at its peak | 100 mA or less | 62.8 and 69.8 mA | ss_cold, 3.3 V |
+| Output short, pass current at its end and its peak from 1 us after the short is applied | 100 mA or less | 62.8 and 69.8 mA | ss_cold, 3.3 V |
 | Output short, error 300 us after release and highest VOUT | 2%, 1.95 V | 1.21%, 1.840 V | tt 3.3 V, tt 2.5 V |
 | EN toggled twice from a charged output, highest VOUT | 1.95 V or less | 1.821 V | tt, 20 mA |
 | EN toggled twice, error 300 us after each enable | 2% or less | 0.08% | ff_hot, no load |
